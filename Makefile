@@ -1,0 +1,54 @@
+# Doltag: make targets. `make macro` is the main job (the whole macro at tt); `make test` is what
+# CI runs (.ci/run). Long sweeps are targets of their own, run by hand, results recorded in docs/.
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/doltag.toml
+CORNER ?= tt
+
+.PHONY: all netlists stim rtl logic-test pytest generated-check macro signoff test tables plots clean
+
+all: netlists stim rtl
+
+# Generated sources (committed with their generators): regenerate and show that nothing moved.
+netlists:
+	$(PYTHON) spice/gen_top.py
+stim:
+	$(PYTHON) benches/stim.py
+generated-check: netlists stim
+	git diff --exit-code -- spice/tcam_array.sp spice/doltag.sp benches/*_stim.inc \
+	  benches/*_schedule.json benches/macro_state.inc
+
+# The logic: the vvp that d_cosim loads, and the Icarus benches.
+rtl:
+	sh rtl/build.sh vvp
+logic-test: rtl
+	sh rtl/build.sh test
+
+# The project's own measurement and generator tests.
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# One bench at one corner while designing, e.g. make sim BENCH=sa_offset CORNER=ss_hot
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The main job: the whole macro at the typical corner (about 15 minutes on one core).
+macro: rtl
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+
+# Sign-off, whole, on every configuration in signoff/ (only SIGNOFF PASS is signed off).
+signoff: rtl
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml|signoff/corners.toml) continue;; esac; \
+	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+test: generated-check pytest logic-test signoff
+
+# Sizing tables (ngspice sweeps, minutes; outside CI).
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay_table.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Figures of the macro and mismatch decks, from the waveforms that the deck wrote.
+
+Usage: python3 benches/macro_post.py DECK [WAVEFILE]
+DECK is 'macro' or 'mismatch' (it picks benches/DECK_schedule.json, written by benches/stim.py);
+WAVEFILE defaults to $SIGNOFF_DIR/wave.txt. Prints "name = number" lines; exits non-zero
+(and prints nothing that could pass) when a file, a column or a clock edge is missing or garbled.
+
+Definitions (threshold: half the bench supply setting, read from the settled ramp):
+- cycle n starts at the n-th rising CLK edge at the macro pin (n = 0, 1, ...);
+- a flag is read at the edge + 2.5 ns (the specification's flag delay); a wrong flag is one that
+  differs from the schedule's expectation there, on any search cycle, and on the write and idle
+  cycles after a search that must hold it. A set CAL_ERR after calibration counts as one wrong
+  flag: the replicas' confirmation failed;
+- the strobe of a search cycle is the first rising crossing of SAE (at the amplifiers) after its
+  edge; the margins are ML minus VREF (a matching word) and VREF minus ML (a missing word), both
+  at that instant, on every written word row, the worst over the user searches;
+- flag delay: from the edge to the last crossing of each MATCH pin that moves in that search cycle,
+  the worst over the user searches;
+- cal_cycles: rising CLK edges after RST_N rises, up to and including the one after which
+  CAL_DONE rises (999 stands for never);
+- mid-code margins: the replica MLs at the first strobe after reset release (the first SAR trial,
+  code 8), against VREF;
+- power: the bench supply's average power over the random-key cycles;
+- phase_overlap_ps: the longest time in one cycle with PRE_N low while SEN is high (0 when they
+  never overlap); phase_gap_ps: the smallest gap between them.
+"""
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+_trapz = getattr(np, "trapezoid", None) or np.trapz
+
+FLAG_READ_NS = 2.5
+NEVER = 999
+
+
+class PostError(Exception):
+    pass
+
+
+def load_table(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise PostError(f"empty waveform file {path}")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise PostError(f"{path}: the first line is not a header starting with 'time'")
+    rows = []
+    for i, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != len(names):
+            raise PostError(f"{path}:{i}: {len(parts)} values for {len(names)} columns")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise PostError(f"{path}:{i}: a value is not a number")
+    if len(rows) < 2:
+        raise PostError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise PostError(f"{path}: time runs backwards")
+    return {n.lower(): data[:, k] for k, n in enumerate(names)}
+
+
+def col(table, name):
+    key = name.lower()
+    if key not in table:
+        raise PostError(f"the waveform file has no column {name}")
+    return table[key]
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, linearly interpolated."""
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def at(t, v, when):
+    return float(np.interp(when, t, v))
+
+
+def analyse(table, schedule):
+    t = col(table, "time")
+    vsup = col(table, "v(vsup)")
+    vdd_set = float(np.max(vsup[t < t[-1]]))
+    if vdd_set < 0.5:
+        raise PostError("the bench supply never rose")
+    vth = vdd_set / 2
+    clk = col(table, "v(clk)")
+    edges = crossings(t, clk, vth, True)
+    cycles = schedule["cycles"]
+    n_main = sum(1 for c in cycles if c["tag"] != "droop")
+    droop_ran = len(edges) >= len(cycles)
+    if len(edges) < n_main:
+        raise PostError(f"{len(edges)} rising clock edges for {n_main} scheduled cycles")
+    if len(edges) > 1:
+        period = float(np.median(np.diff(edges)))
+    else:
+        raise PostError("fewer than two clock edges")
+
+    fig = {}
+    # calibration
+    rst = crossings(t, col(table, "v(rst_n)"), vth, True)
+    if len(rst) == 0:
+        raise PostError("RST_N never rises")
+    t_rel = rst[0]
+    done = crossings(t, col(table, "v(cal_done)"), vth, True)
+    done = done[done > t_rel]
+    if len(done):
+        fig["cal_cycles"] = int(np.sum((edges > t_rel) & (edges < done[0])))
+        cal_err = int(at(t, col(table, "v(cal_err)"), done[0] + 0.2 * period) > vth)
+    else:
+        fig["cal_cycles"] = NEVER
+        cal_err = 1
+    fig["cal_err"] = cal_err
+    first_user = min(c["n"] for c in cycles if c["op"] not in ("reset", "cal"))
+    if len(done) and done[0] > edges[first_user]:
+        fig["cal_late"] = 1      # calibration still running when the bench's first write came
+
+    sae = col(table, "v(xdut.sae)")
+    sae_up = crossings(t, sae, vth, True)
+    vref = col(table, "v(vref)")
+    flags = [col(table, f"v(match{i})") for i in range(16)]
+    mls = [col(table, f"v(xdut.ml{i})") for i in range(18)]
+
+    def strobe_after(te, limit):
+        s = sae_up[(sae_up > te) & (sae_up < limit)]
+        return float(s[0]) if len(s) else None
+
+    # mid-code margins: the first strobe after reset release
+    s0 = strobe_after(t_rel, t[-1])
+    if s0 is None:
+        raise PostError("no strobe after reset release")
+    fig["mid_margin_match_mv"] = 1e3 * (at(t, mls[16], s0) - at(t, vref, s0))
+    fig["mid_margin_miss_mv"] = 1e3 * (at(t, vref, s0) - at(t, mls[17], s0))
+
+    wrong = {"main": 0, "droop": 0}
+    delays, m_match, m_miss = [], [], []
+    for c in cycles:
+        if "expect" not in c:
+            continue
+        n = c["n"]
+        kind = "droop" if c["tag"] == "droop" else "main"
+        if kind == "droop" and not droop_ran:
+            continue
+        te = edges[n]
+        tn = edges[n + 1] if n + 1 < len(edges) else t[-1]
+        tread = te + FLAG_READ_NS * 1e-9
+        if tread > t[-1]:
+            raise PostError(f"cycle {n}: the run ends before its flags are read")
+        for i, e in enumerate(c["expect"]):
+            if e is None:
+                continue
+            got = int(at(t, flags[i], tread) > vth)
+            wrong[kind] += int(got != e)
+        if c["op"] != "search":
+            continue
+        ts = strobe_after(te, tn)
+        if ts is None:
+            raise PostError(f"cycle {n}: no strobe in a search cycle")
+        for i, e in enumerate(c["expect"]):
+            if e is None:
+                continue
+            if kind == "main":
+                xs = np.concatenate([crossings(t, flags[i], vth, True), crossings(t, flags[i], vth, False)])
+                xs = xs[(xs > te) & (xs < tn)]
+                if len(xs):
+                    delays.append(float(xs.max()) - te)
+                d = at(t, mls[i], ts) - at(t, vref, ts)
+                (m_match if e else m_miss).append(d if e else -d)
+    if cal_err:
+        wrong["main"] += 1
+    fig["wrong_flags"] = wrong["main"]
+    if droop_ran:
+        fig["droop_wrong_flags"] = wrong["droop"]
+    if not delays:
+        raise PostError("no match flag moved in any search")
+    fig["flag_delay_ns"] = 1e9 * max(delays)
+    if not m_match or not m_miss:
+        raise PostError("the schedule has no matching or no missing word")
+    fig["margin_match_mv"] = 1e3 * min(m_match)
+    fig["margin_miss_mv"] = 1e3 * min(m_miss)
+
+    # power over the random-key cycles
+    rnd = [c["n"] for c in cycles if c["tag"] == "random"]
+    if rnd:
+        a, b = edges[min(rnd)], edges[max(rnd) + 1]
+        sel = (t >= a) & (t <= b)
+        p = -col(table, "v(vsup)") * col(table, "i(vsup)")
+        fig["power_mw"] = 1e3 * float(_trapz(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    # phases: PRE_N low while SEN high
+    pre = col(table, "v(xdut.pre_n)") < vth
+    sen = col(table, "v(xdut.sen)") > vth
+    worst, gap = 0.0, None
+    dt = np.diff(t)
+    both = (pre & sen)[:-1]
+    for k in range(len(edges) - 1):
+        sel = (t[:-1] >= edges[k]) & (t[:-1] < edges[k + 1])
+        worst = max(worst, float(np.sum(dt[sel & both])))
+    pre_fall = crossings(t, col(table, "v(xdut.pre_n)"), vth, False)
+    sen_fall = crossings(t, col(table, "v(xdut.sen)"), vth, False)
+    for pf in pre_fall:
+        prior = sen_fall[sen_fall <= pf]
+        if len(prior):
+            g = pf - prior[-1]
+            gap = g if gap is None else min(gap, g)
+    fig["phase_overlap_ps"] = 1e12 * worst
+    if gap is not None:
+        fig["phase_gap_ps"] = 1e12 * gap
+    return fig
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("macro", "mismatch"):
+        print("usage: macro_post.py macro|mismatch [WAVEFILE]", file=sys.stderr)
+        return 2
+    deck = argv[1]
+    here = Path(__file__).resolve().parent
+    if len(argv) > 2:
+        wave = Path(argv[2])
+    else:
+        d = os.environ.get("SIGNOFF_DIR")
+        if not d:
+            print("SIGNOFF_DIR is not set and no wave file was given", file=sys.stderr)
+            return 2
+        wave = Path(d) / "wave.txt"
+    try:
+        schedule = json.loads((here / f"{deck}_schedule.json").read_text())
+        fig = analyse(load_table(wave), schedule)
+    except (PostError, OSError, ValueError, KeyError) as e:
+        print(f"macro_post: {e}", file=sys.stderr)
+        return 1
+    keep = None
+    if deck == "mismatch":
+        keep = ("margin_match_mv", "margin_miss_mv", "wrong_flags", "cal_cycles", "cal_err")
+    for k, v in fig.items():
+        if keep and k not in keep:
+            continue
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

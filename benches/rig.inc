@@ -1,0 +1,79 @@
+* Doltag macro bench rig, shared by the macro and mismatch decks (each adds its own stimulus).
+* The whole macro on transistors (tcam_ctrl through d_cosim, every output through a kit buffer);
+* supply through the package's series R and L into the macro's own decoupling; CLK, the pins and
+* the references through source impedances with real edges; output pins loaded.
+.include $ROOT/spice/tcam_row.sp
+.include $ROOT/spice/tcam_array.sp
+.include $ROOT/spice/tcam_ctrl_io.sp
+.include $ROOT/spice/doltag.sp
+
+* The on-chip supply net is vpwr: ngspice renames a node called vdd on an instance line of
+* over 100 nodes (the macro's) to the parameter {vdd}.
+* supply: bench source (stim file: ramp and droop steps) through package R and L
+Rpkg vsup vsup_l 2
+Lpkg vsup_l vpwr 0.5n
+* clock: 50 ps edges through the driver's 50 ohm, 10 fF of pin and wire
+Vclk clk_src 0 pulse(0 {vdd} {tclk} 50p 50p {tclk/2-50p} {tclk})
+Rclk clk_src clk 50
+Cclk clk 0 10f
+* references: bench sources that track the bench supply setting, not the drooping on-chip supply
+Vref vref_src 0 {vdd-0.25}
+Rref vref_src vref 200
+Vrefhi vrefhi_src 0 {vdd-0.25+0.145}
+Rrefhi vrefhi_src vref_hi 200
+Vreflo vreflo_src 0 {vdd-0.25-0.2}
+Rreflo vreflo_src vref_lo 200
+* delay-line bias: bench current from the bench supply (counted in its power)
+Ibias vsup ibias {ibias}
+
+XDUT clk rst_n se we key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2
++ key1 key0 kmask15 kmask14 kmask13 kmask12 kmask11 kmask10 kmask9 kmask8 kmask7 kmask6 kmask5
++ kmask4 kmask3 kmask2 kmask1 kmask0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2
++ wd1 wd0 wx15 wx14 wx13 wx12 wx11 wx10 wx9 wx8 wx7 wx6 wx5 wx4 wx3 wx2 wx1 wx0 waddr3 waddr2
++ waddr1 waddr0 match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5
++ match4 match3 match2 match1 match0 cal_done cal_err vref vref_hi vref_lo ibias vpwr 0 doltag
+
+* output pins: 10 fF each (pin and the user's input)
+Cm0 match0 0 10f
+Cm1 match1 0 10f
+Cm2 match2 0 10f
+Cm3 match3 0 10f
+Cm4 match4 0 10f
+Cm5 match5 0 10f
+Cm6 match6 0 10f
+Cm7 match7 0 10f
+Cm8 match8 0 10f
+Cm9 match9 0 10f
+Cm10 match10 0 10f
+Cm11 match11 0 10f
+Cm12 match12 0 10f
+Cm13 match13 0 10f
+Cm14 match14 0 10f
+Cm15 match15 0 10f
+Ccd cal_done 0 10f
+Cce cal_err 0 10f
+
+.include $ROOT/benches/macro_state.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi) v(vref_lo)
++ v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8)
++ v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
++ v(xdut.match_r) v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen)
++ v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
++ v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
++ v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
++ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17)
+tran 5p $&tstop
+wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref)
++ v(vref_hi) v(vref_lo) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6)
++ v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
++ v(xdut.match_r) v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen)
++ v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
++ v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
++ v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
++ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17)
+.endc
+.end

@@ -1,0 +1,269 @@
+`timescale 1ns/1ps
+// tcam_ctrl: control logic of the Doltag ternary CAM macro.
+//
+// Negedge input registers, the 4-to-18 row decoder, the key and data mux and the SAR
+// calibration of the sense-strobe delay code.
+//
+// Every output is a flip-flop clocked on the CLK falling edge, so nothing that the array uses
+// moves while a word line or a search line is high, and no output glitches. The registers
+// capture the encoded inputs:
+//   search: SLI = KEY & ~KMASK, SLBI = ~KEY & ~KMASK (KMASK 1 = masked bit), SRCH = 1
+//   write:  DA = WD & ~WX, DB = ~WD & ~WX (WX 1 = don't care), ROWSEL one-hot, WR = 1
+//           (cell 1 = (A=1,B=0), 0 = (0,1), X = (0,0)); rows 0..15 from WADDR,
+//           16 = match replica, 17 = one-bit-miss replica
+//   otherwise SLI = SLBI = DA = DB = ROWSEL = 0, SRCH = WR = 0.
+// SE and WE are sampled at the falling edge before the cycle; the operation happens in the
+// following high phase (the rising edge is the search edge). SE and WE together write.
+//
+// Calibration word KCAL = 16'hA5C3 (all bits definite). Row 16 stores KCAL, row 17 stores KCAL
+// with bit 0 (the cell farthest from the sense amplifier) inverted, so a search of KCAL is a full
+// match on row 16 and the slowest one-bit miss on row 17.
+// Flags: MATCH_R = 1 when the match replica reads match; MISS_R = 1 when the miss replica still
+// reads match (not resolved), 0 once it reads miss. They are sampled on the CLK rising edge of the
+// cycle after a search (the flag latches hold them, no strobe in a non-search cycle).
+//
+// SAR (earliest code at which MISS_R reads miss), MSB first, each trial two cycles:
+//   r = 0; for b = 3..0 { t = r | 1<<b; search at CODE = t; if MISS_R reads match: r = t }
+//   r = 15: no code resolves -> failure. Otherwise CODE = r + 1 and a confirming search, which
+//   needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1 there raises CODE by one and confirms again, at
+//   most twice and never past 15; MATCH_R = 0 fails at once (a later code only loses match).
+//   Code 0 is never chosen: a replica that resolves at code 0 gets code 1, one step late, which
+//   is the safe side for a miss.
+//   Any failure: CAL_ERR = 1, CODE = 15 (the latest strobe) and CAL_DONE = 1.
+//   SE and WE are ignored until CAL_DONE = 1. CODE holds until the next reset.
+//
+// Cycle count, in CLK falling edges from RST_N rising to CAL_DONE rising (both included):
+//    2  reset synchroniser: the internal reset releases on the second falling edge
+//    1  write row 16
+//    1  write row 17
+//    8  four trials, a search cycle and a read cycle each
+//    2  confirming search and its read cycle
+//    1  the decision edge, on which CAL_DONE rises
+//   15  in all. Each confirmation retry adds 2 (at most 19); r = 15 fails 2 earlier (13).
+//   Budget: 40.
+// RST_N low resets every register asynchronously; its release is synchronised to the falling
+// edge, so the first cycle after reset is a clean write of row 16.
+
+module tcam_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        SE,
+    input  logic        WE,
+    input  logic [15:0] KEY,
+    input  logic [15:0] KMASK,
+    input  logic [15:0] WD,
+    input  logic [15:0] WX,
+    input  logic [3:0]  WADDR,
+    input  logic        MATCH_R,
+    input  logic        MISS_R,
+    output logic [15:0] SLI,
+    output logic [15:0] SLBI,
+    output logic [15:0] DA,
+    output logic [15:0] DB,
+    output logic [17:0] ROWSEL,
+    output logic [3:0]  CODE,
+    output logic        SRCH,
+    output logic        WR,
+    output logic        CAL_DONE,
+    output logic        CAL_ERR
+);
+
+    localparam logic [15:0] KCAL      = 16'hA5C3;
+    localparam logic [3:0]  CODE_RST  = 4'd8;   // the fixed mid-code, also the first trial
+    localparam logic [3:0]  CODE_SAFE = 4'd15;  // latest strobe: the safe side for a miss
+    localparam logic [1:0]  RETRY_MAX = 2'd2;
+
+    typedef enum logic [2:0] {
+        S_W16,    // write the match replica (row 16) with KCAL
+        S_W17,    // write the miss replica (row 17) with KCAL ^ 1
+        S_TRY0,   // first trial search, CODE = 8
+        S_READ,   // non-search cycle: the flags are sampled on its rising edge
+        S_DEC,    // decide on the sampled flags, launch the next search or finish
+        S_DONE    // user operation
+    } state_t;
+
+    // ---------------------------------------------------------------- reset synchroniser
+    // Asserts asynchronously, releases on the second CLK falling edge after RST_N rises.
+    logic rst_s1, rst_n_i;
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            rst_s1  <= 1'b0;
+            rst_n_i <= 1'b0;
+        end else begin
+            rst_s1  <= 1'b1;
+            rst_n_i <= rst_s1;
+        end
+    end
+
+    // ---------------------------------------------------------------- flag sampling (internal)
+    // Rising edge of the cycle after a search: the flag latches are valid and held then.
+    logic match_q, miss_q;
+    always_ff @(posedge CLK or negedge rst_n_i) begin
+        if (!rst_n_i) begin
+            match_q <= 1'b0;
+            miss_q  <= 1'b0;
+        end else begin
+            match_q <= MATCH_R;
+            miss_q  <= MISS_R;
+        end
+    end
+
+    // ---------------------------------------------------------------- state
+    state_t     state, state_n;
+    logic [1:0] bitpos, bitpos_n;   // the bit under trial, 3..0
+    logic [3:0] r, r_n;             // SAR result so far
+    logic       confirm, confirm_n; // 0: SAR trials, 1: confirming searches
+    logic [1:0] retry, retry_n;     // confirmation retries spent
+    logic [3:0] code_n;
+    logic       done_n, err_n;
+
+    // What the coming cycle does, before encoding.
+    typedef enum logic [1:0] {OP_IDLE, OP_SEARCH, OP_WRITE} op_t;
+    op_t         op;
+    logic [15:0] op_key, op_kmask, op_wd, op_wx;
+    logic [4:0]  op_row;            // 0..17
+
+    // t = r | (1 << b) for the trial bit b
+    function automatic logic [3:0] trial(input logic [3:0] rr, input logic [1:0] b);
+        trial = rr | (4'd1 << b);
+    endfunction
+
+    always_comb begin
+        state_n   = state;
+        bitpos_n  = bitpos;
+        r_n       = r;
+        confirm_n = confirm;
+        retry_n   = retry;
+        code_n    = CODE;
+        done_n    = CAL_DONE;
+        err_n     = CAL_ERR;
+        op        = OP_IDLE;
+        op_key    = KCAL;
+        op_kmask  = 16'h0000;
+        op_wd     = KCAL;
+        op_wx     = 16'h0000;
+        op_row    = 5'd16;
+
+        case (state)
+            S_W16: begin
+                op      = OP_WRITE;
+                op_row  = 5'd16;
+                op_wd   = KCAL;
+                state_n = S_W17;
+            end
+            S_W17: begin
+                op      = OP_WRITE;
+                op_row  = 5'd17;
+                op_wd   = KCAL ^ 16'h0001;
+                state_n = S_TRY0;
+            end
+            S_TRY0: begin
+                op       = OP_SEARCH;
+                bitpos_n = 2'd3;
+                r_n      = 4'd0;
+                code_n   = trial(4'd0, 2'd3);
+                state_n  = S_READ;
+            end
+            S_READ: begin
+                state_n = S_DEC;
+            end
+            S_DEC: begin
+                if (!confirm) begin
+                    // SAR trial at CODE = trial(r, bitpos): keep it while the miss replica
+                    // still reads match (MISS_R = 1), i.e. the strobe was too early.
+                    r_n = miss_q ? CODE : r;
+                    if (bitpos != 2'd0) begin
+                        bitpos_n = bitpos - 2'd1;
+                        code_n   = trial(r_n, bitpos - 2'd1);
+                        op       = OP_SEARCH;
+                        state_n  = S_READ;
+                    end else if (r_n == 4'd15) begin
+                        code_n  = CODE_SAFE;         // no code resolves
+                        err_n   = 1'b1;
+                        done_n  = 1'b1;
+                        state_n = S_DONE;
+                    end else begin
+                        code_n    = r_n + 4'd1;      // earliest resolving code
+                        confirm_n = 1'b1;
+                        op        = OP_SEARCH;
+                        state_n   = S_READ;
+                    end
+                end else begin
+                    if (!match_q) begin
+                        code_n  = CODE_SAFE;         // full match drooped: fail
+                        err_n   = 1'b1;
+                        done_n  = 1'b1;
+                        state_n = S_DONE;
+                    end else if (miss_q) begin
+                        if (retry != RETRY_MAX && CODE != 4'd15) begin
+                            code_n  = CODE + 4'd1;   // one step later, confirm again
+                            retry_n = retry + 2'd1;
+                            op      = OP_SEARCH;
+                            state_n = S_READ;
+                        end else begin
+                            code_n  = CODE_SAFE;
+                            err_n   = 1'b1;
+                            done_n  = 1'b1;
+                            state_n = S_DONE;
+                        end
+                    end else begin
+                        done_n  = 1'b1;              // calibrated: CODE holds
+                        state_n = S_DONE;
+                    end
+                end
+            end
+            S_DONE: begin
+                // User operations, sampled at this falling edge; a write wins over a search.
+                op_key   = KEY;
+                op_kmask = KMASK;
+                op_wd    = WD;
+                op_wx    = WX;
+                op_row   = {1'b0, WADDR};
+                if (WE)      op = OP_WRITE;
+                else if (SE) op = OP_SEARCH;
+            end
+            default: state_n = S_W16;
+        endcase
+    end
+
+    // ---------------------------------------------------------------- negedge registers
+    always_ff @(negedge CLK or negedge rst_n_i) begin
+        if (!rst_n_i) begin
+            state    <= S_W16;
+            bitpos   <= 2'd3;
+            r        <= 4'd0;
+            confirm  <= 1'b0;
+            retry    <= 2'd0;
+            CODE     <= CODE_RST;
+            CAL_DONE <= 1'b0;
+            CAL_ERR  <= 1'b0;
+            SLI      <= 16'h0000;
+            SLBI     <= 16'h0000;
+            DA       <= 16'h0000;
+            DB       <= 16'h0000;
+            ROWSEL   <= 18'h00000;
+            SRCH     <= 1'b0;
+            WR       <= 1'b0;
+        end else begin
+            state    <= state_n;
+            bitpos   <= bitpos_n;
+            r        <= r_n;
+            confirm  <= confirm_n;
+            retry    <= retry_n;
+            CODE     <= code_n;
+            CAL_DONE <= done_n;
+            CAL_ERR  <= err_n;
+            // key mux and search-line encoding
+            SLI      <= (op == OP_SEARCH) ? (op_key & ~op_kmask)  : 16'h0000;
+            SLBI     <= (op == OP_SEARCH) ? (~op_key & ~op_kmask) : 16'h0000;
+            // data mux and bit-line encoding
+            DA       <= (op == OP_WRITE) ? (op_wd & ~op_wx)  : 16'h0000;
+            DB       <= (op == OP_WRITE) ? (~op_wd & ~op_wx) : 16'h0000;
+            // 4-to-18 row decoder (one-hot, writes only)
+            ROWSEL   <= (op == OP_WRITE) ? (18'd1 << op_row) : 18'h00000;
+            SRCH     <= (op == OP_SEARCH);
+            WR       <= (op == OP_WRITE);
+        end
+    end
+
+endmodule
