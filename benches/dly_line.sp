@@ -41,7 +41,7 @@ CSAE saeb 0 90f
 
 .control
 set num_threads=1
-save dli sae vdd xdut.rmp xdut.det
+save dli sae vdd xdut.rmp xdut.xd.det
 tran 5p 83n
 meas tran vtop avg v(vdd) from=2n to=3n
 let vh = vtop/2

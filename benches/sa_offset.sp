@@ -3,6 +3,10 @@
 *   offset_mv    INP - INN at which FLAG flips (positive: INP must exceed INN by that much to
 *                read match), by bisection at the real rows' reference VREF = vdd - 0.25 V,
 *                one strobe after a strobe that set FLAG = 0
+*   offset_hyst_mv  the same after a strobe that set FLAG = 1, less offset_mv (the memory of
+*                the previous decision left in the amplifier, e.g. state-dependent loads)
+*   flag_glitch_mv  the largest move of FLAG away from its held value when a strobe with 120 mV
+*                in repeats the previous decision (both signs)
 *   kick_mv      largest disturbance the strobe puts on the ML-like input while SAE is high
 *                (the evaluation, where it moves the decision), with the ML source impedance
 *                of a held ML (keeper only, 100 kOhm)
@@ -74,54 +78,100 @@ let sgn = vector(2)
 let sgn[0] = 0.12
 let sgn[1] = -0.12
 let kick = 0
+let glitch = 0
 let kickr = 0
 let ix = 0
 let i2 = 0
 
-* ---- offset: check both ends, then bisect; FLAG preset to 0 by a strobe at -100 mV
-alterparam rml = 5k
-alterparam vpre = -0.1
-alterparam vdif = 0.1
-reset
-tran 2p 7n
-let fl = -1
-meas tran fl find v(flag) at=6.95n
-if fl < const.half
-  echo "sa_offset: FLAG stays 0 at +100 mV: offset out of range"
-  let const.ok = 0
-end
-alterparam vdif = -0.1
-reset
-tran 2p 7n
-let fl = -1
-meas tran fl find v(flag) at=6.95n
-if fl > const.half
-  echo "sa_offset: FLAG reads 1 at -100 mV: offset out of range"
-  let const.ok = 0
-end
-if fl < -0.5
-  let const.ok = 0
-end
-while const.k < 10
-  let const.mid = (const.lo + const.hi) / 2
-  let tmp = const.mid
-  alterparam vdif = $&tmp
+* ---- offset: check both ends, then bisect; FLAG preset to 0 (then to 1) by a strobe at -+100 mV
+let pre = vector(2)
+let pre[0] = -0.1
+let pre[1] = 0.1
+let offs = vector(2)
+let ip = 0
+while const.ip < 2
+  let const.ix = const.ip
+  let pv = const.pre[const.ix]
+  alterparam rml = 5k
+  alterparam vpre = $&pv
+  alterparam vdif = 0.1
   reset
   tran 2p 7n
   let fl = -1
   meas tran fl find v(flag) at=6.95n
+  if fl < const.half
+    echo "sa_offset: FLAG stays 0 at +100 mV: offset out of range"
+    let const.ok = 0
+  end
+  alterparam vdif = -0.1
+  reset
+  tran 2p 7n
+  let fl = -1
+  meas tran fl find v(flag) at=6.95n
+  if fl > const.half
+    echo "sa_offset: FLAG reads 1 at -100 mV: offset out of range"
+    let const.ok = 0
+  end
   if fl < -0.5
     let const.ok = 0
   end
-  if fl > const.half
-    let const.hi = const.mid
-  else
-    let const.lo = const.mid
+  let const.lo = -0.1
+  let const.hi = 0.1
+  let const.k = 0
+  while const.k < 10
+    let const.mid = (const.lo + const.hi) / 2
+    let tmp = const.mid
+    alterparam vdif = $&tmp
+    reset
+    tran 2p 7n
+    let fl = -1
+    meas tran fl find v(flag) at=6.95n
+    if fl < -0.5
+      let const.ok = 0
+    end
+    if fl > const.half
+      let const.hi = const.mid
+    else
+      let const.lo = const.mid
+    end
+    let const.k = const.k + 1
   end
-  let const.k = const.k + 1
+  let const.offs[const.ix] = (const.lo + const.hi) / 2
+  let const.ip = const.ip + 1
+end
+
+* ---- glitch: the previous decision repeated, 120 mV in, both signs; FLAG's largest excursion
+let const.j = 0
+while const.j < 2
+  let const.ix = const.j
+  let sv = const.sgn[const.ix]
+  alterparam vpre = $&sv
+  alterparam vdif = $&sv
+  reset
+  tran 2p 7.2n
+  let gmin = -1
+  let gmax = -1
+  meas tran gmin min v(flag) from=5.9n to=7.2n
+  meas tran gmax max v(flag) from=5.9n to=7.2n
+  if gmin < -0.5
+    let const.ok = 0
+  end
+  if gmax < -0.5
+    let const.ok = 0
+  end
+  if const.j = 0
+    let g = const.vdd - gmin
+  else
+    let g = gmax
+  end
+  if g > const.glitch
+    let const.glitch = g
+  end
+  let const.j = const.j + 1
 end
 
 * ---- resolve time at VREF, VREF_LO and VREF_HI, both signs, FLAG preset to the other side
+let const.j = 0
 while const.j < 3
   let const.ix = const.j
   let rv = const.roff[const.ix]
@@ -205,13 +255,17 @@ while const.j < 2
 end
 
 if const.ok > 0
-  let offset_mv = 1000 * (const.lo + const.hi) / 2
+  let offset_mv = 1000 * const.offs[0]
+  let offset_hyst_mv = 1000 * (const.offs[1] - const.offs[0])
+  let flag_glitch_mv = 1000 * const.glitch
   let kick_mv = 1000 * const.kick
   let kick_reset_mv = 1000 * const.kickr
   let resolve_ps = 1e12 * vecmax(const.res[0,1])
   let resolve_lo_ps = 1e12 * vecmax(const.res[2,3])
   let resolve_hi_ps = 1e12 * vecmax(const.res[4,5])
   print offset_mv
+  print offset_hyst_mv
+  print flag_glitch_mv
   print kick_mv
   print kick_reset_mv
   print resolve_ps

@@ -24,7 +24,8 @@
 //
 // SAR (earliest code at which MISS_R reads miss), MSB first, each trial two cycles:
 //   r = 0; for b = 3..0 { t = r | 1<<b; search at CODE = t; if MISS_R reads match: r = t }
-//   r = 15: no code resolves -> failure. Otherwise CODE = r + 1 and a confirming search, which
+//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 2 (two
+//   steps past the earliest resolving code, see GUARD below), and a confirming search, which
 //   needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1 there raises CODE by one and confirms again, at
 //   most twice and never past 15; MATCH_R = 0 fails at once (a later code only loses match).
 //   Code 0 is never chosen: a replica that resolves at code 0 gets code 1, one step late, which
@@ -72,6 +73,14 @@ module tcam_ctrl (
     localparam logic [3:0]  CODE_RST  = 4'd8;   // the fixed mid-code, also the first trial
     localparam logic [3:0]  CODE_SAFE = 4'd15;  // latest strobe: the safe side for a miss
     localparam logic [1:0]  RETRY_MAX = 2'd2;
+    // Guard codes added to the SAR's earliest resolving code before the confirmation. The
+    // StrongARM integrates for a while after its strobe, and the compensation of its kick bumps
+    // the matchline at the strobe itself, so the miss replica resolves at a code where a real
+    // one-bit miss is still close to VREF at the strobe instant (macro deck at tt, 333 MHz: code
+    // 1, the worst one-bit miss 7 mV below VREF at the strobe, flags still right). Two steps
+    // (about 120 ps, 120 to 220 mV of a one-bit-miss matchline over the corners) buy the
+    // specification's margin at the strobe, and some room for drift after power-up.
+    localparam logic [4:0]  GUARD     = 5'd2;
 
     typedef enum logic [2:0] {
         S_W16,    // write the match replica (row 16) with KCAL
@@ -183,7 +192,9 @@ module tcam_ctrl (
                         done_n  = 1'b1;
                         state_n = S_DONE;
                     end else begin
-                        code_n    = r_n + 4'd1;      // earliest resolving code
+                        // earliest resolving code plus the guard, no later than 15
+                        code_n    = ({1'b0, r_n} + 5'd1 + GUARD > 5'd15) ? 4'd15
+                                    : (r_n + 4'd1 + GUARD[3:0]);
                         confirm_n = 1'b1;
                         op        = OP_SEARCH;
                         state_n   = S_READ;

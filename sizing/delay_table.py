@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
 """Delay tables for the Doltag timing blocks, from ngspice sweeps on the IHP SG13G2 kit.
 
-Writes three small CSV tables into sizing/tables/ (each says in its first line that this script made it):
-  delay_stage.csv  the current-starved ramp with the low-trip detector: delay per fF of added ramp
-                   load at each corner (rows lowtrip_<corner>); the dly_line's unit capacitor and
-                   mirror ratio are sized from it
+Writes small CSV tables into sizing/tables/ (each says in its first line that this script made it).
+The ramp-stage tables simulate the dly_line's own subcircuits (dly_bias, dly_unit, dly_det from
+spice/dly_line.sp), so they describe the design that is in the repository:
+  delay_mirror.csv the bias mirror's output current into the ramp node at Vds 0.3, 0.6 and 1.0 V
+                   with the bench's 10 uA (rows mirror_<corner>)
+  delay_det.csv    the detector's trip level Vtrip on a 0.5 V/ns ramp, its delay to SAE into a buf_8
+                   input, and the model step tstep = (Con - Coff) x (VDD - Vtrip) / I(0.6 V)
+                   (rows det_<corner>)
+  delay_unit.csv   one unit capacitor's charge over the ramp window VDD .. Vtrip, enabled (Con) and
+                   disabled (Coff), from eight units driven by a voltage ramp (rows unit_<corner>)
   delay_fo4.csv    a 0.5u/0.75u inverter's fan-out-of-4 delay at each corner (rows fo4_<corner>)
   delay_drv.csv    a 2u/4u inverter's delay into 20, 50 and 100 fF (rows drv_<corner>_<load>)
 
@@ -48,16 +54,6 @@ def parse_measures(text, names):
     return found
 
 
-def slope_ps_per_ff(d1_s, d2_s, c1_f, c2_f):
-    """Delay added per fF of load, in ps/fF, from two delays (s) at two loads (F)."""
-    if c2_f == c1_f:
-        raise ValueError("the two loads must differ")
-    s = (d2_s - d1_s) / (c2_f - c1_f) * 1e-3  # s/F -> ps/fF: x 1e12 / 1e15
-    if s <= 0:
-        raise ValueError(f"delay does not grow with load: {d1_s} s at {c1_f} F, {d2_s} s at {c2_f} F")
-    return s
-
-
 def spread(values):
     """(min, max, max/min) of positive values, in any order."""
     vals = list(values)
@@ -67,41 +63,130 @@ def spread(values):
     return lo, hi, hi / lo
 
 
+def cap_from_charge(q_c, n_units, dv_v):
+    """Capacitance of one unit (F) from the charge (C) that n_units drew over a swing dv_v (V)."""
+    if n_units <= 0 or dv_v <= 0:
+        raise ValueError("need a positive unit count and swing")
+    c = abs(q_c) / n_units / dv_v
+    if c <= 0:
+        raise ValueError("no charge drawn")
+    return c
+
+
+def tstep_model_s(c_on_f, c_off_f, dv_v, i_a):
+    """Model step (s): one unit switched from disabled to enabled, tstep = (Con - Coff) dV / I."""
+    if c_on_f <= c_off_f:
+        raise ValueError(f"an enabled unit must hold more than a disabled one: {c_on_f} <= {c_off_f}")
+    if dv_v <= 0 or i_a <= 0:
+        raise ValueError("swing and current must be positive")
+    return (c_on_f - c_off_f) * dv_v / i_a
+
+
 def header(corner):
-    _, proc, vdd, temp = corner
-    return (f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{proc}\n"
+    name, proc, vdd, temp = corner
+    cap = "wcs" if proc == "ss" else "bcs" if proc == "ff" else "typ"  # the sign-off corner table's pairing
+    models = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+    return (f".lib {models}/cornerMOSlv.lib mos_{proc}\n.lib {models}/cornerCAP.lib cap_{cap}\n"
             f".param vdd={vdd}\n.temp {temp}\n.option method=gear reltol=1e-4\n")
 
 
-STAGE = """* current-starved stage with a low-trip detector (the dly_line's ramp and detector)
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SLOPE_V_PER_NS = 0.5  # the ramp's slope near code 8: 110 uA into ~200 fF
+
+MIRROR = """* dly_bias: the bench's 10 uA into the diode, the copy held at three drain voltages
+.include DLYLINE
 VDD vdd 0 {vdd}
-IB vdd nb 40u
-XMD nb nb 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMC 0 nb 0 0 sg13_lv_nmos w=4u l=4u ng=1
-.subckt stg in out vdd nb cl=1f
-XMS s nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XMN m in s 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMP m in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-Cl m 0 {cl}
-XMN2 out m 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMP2 out m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-.ends
-Vin in0 0 pulse(0 {vdd} 0.5n 50p 50p 4n 10n)
-X1 in0 a1 vdd nb stg cl=CL
-X2 a1 a2 vdd nb stg cl=CL
-X3 a2 a3 vdd nb stg cl=CL
-X4 a3 a4 vdd nb stg cl=CL
-X5 a4 a5 vdd nb stg cl=CL
+I1 vdd b1 10u
+X1 b1 s1 0 dly_bias
+V1 s1 0 0.3
+I2 vdd b2 10u
+X2 b2 s2 0 dly_bias
+V2 s2 0 0.6
+I3 vdd b3 10u
+X3 b3 s3 0 dly_bias
+V3 s3 0 1.0
 .control
 set num_threads=1
-tran 2p 8n
-meas tran t1 when v(a1)=VH rise=1
-meas tran t5 when v(a5)=VH rise=1
-let stage_s = (t5 - t1)/4
-print stage_s
+op
+let i03_a = -i(v1)
+let i06_a = -i(v2)
+let i10_a = -i(v3)
+echo "i03_a = $&i03_a"
+echo "i06_a = $&i06_a"
+echo "i10_a = $&i10_a"
 .endc
 .end
 """
+
+DET = """* dly_det on a ramp of SLOPE V/ns from VDD, SAE into a buf_8 input with ~90 fF behind it
+.include DLYLINE
+.include STDCELLS
+VDD vdd 0 {vdd}
+VR rmp 0 pwl(0 {vdd} 1n {vdd} TEND 0)
+XD rmp sae vdd 0 dly_det
+XL y sae vdd 0 sg13g2_buf_8
+CL y 0 90f
+.control
+set num_threads=1
+tran 2p TSTOP
+meas tran tdet when v(xd.det)=VH rise=1
+meas tran vtrip find v(rmp) at=tdet
+let vtrip_v = vtrip
+meas tran tsae when v(sae)=VH rise=1
+let det_s = tsae - tdet
+echo "vtrip_v = $&vtrip_v"
+echo "det_s = $&det_s"
+.endc
+.end
+"""
+
+UNIT = """* eight dly_units enabled (node a) and eight disabled (node b), each node driven by the same ramp
+.include DLYLINE
+VDD vdd 0 {vdd}
+VA ra 0 pwl(0 {vdd} 1n {vdd} TEND 0)
+VB rb 0 pwl(0 {vdd} 1n {vdd} TEND 0)
+XA1 ra vdd 0 vdd 0 dly_unit
+XA2 ra vdd 0 vdd 0 dly_unit
+XA3 ra vdd 0 vdd 0 dly_unit
+XA4 ra vdd 0 vdd 0 dly_unit
+XA5 ra vdd 0 vdd 0 dly_unit
+XA6 ra vdd 0 vdd 0 dly_unit
+XA7 ra vdd 0 vdd 0 dly_unit
+XA8 ra vdd 0 vdd 0 dly_unit
+XB1 rb 0 vdd vdd 0 dly_unit
+XB2 rb 0 vdd vdd 0 dly_unit
+XB3 rb 0 vdd vdd 0 dly_unit
+XB4 rb 0 vdd vdd 0 dly_unit
+XB5 rb 0 vdd vdd 0 dly_unit
+XB6 rb 0 vdd vdd 0 dly_unit
+XB7 rb 0 vdd vdd 0 dly_unit
+XB8 rb 0 vdd vdd 0 dly_unit
+.control
+set num_threads=1
+tran 1p TSTOP
+meas tran qon integ i(va) from=1n to=TWIN
+meas tran qoff integ i(vb) from=1n to=TWIN
+let qon_c = qon
+let qoff_c = qoff
+echo "qon_c = $&qon_c"
+echo "qoff_c = $&qoff_c"
+.endc
+.end
+"""
+
+
+def ramp_deck(template, vdd, vh, dv=None):
+    """Fill a ramp deck: the ramp falls from VDD at SLOPE_V_PER_NS from 1 ns; TWIN ends the window."""
+    t_end = 1.0 + vdd / SLOPE_V_PER_NS
+    text = (template.replace("DLYLINE", os.path.join(ROOT, "spice", "dly_line.sp"))
+            .replace("STDCELLS", os.path.join(PDK_ROOT, STDCELL))
+            .replace("SLOPE", str(SLOPE_V_PER_NS)).replace("TEND", f"{t_end:.4f}n")
+            .replace("TSTOP", f"{t_end + 0.5:.4f}n").replace("VH", vh))
+    if dv is not None:
+        text = text.replace("TWIN", f"{1.0 + dv / SLOPE_V_PER_NS:.4f}n")
+    return text
+
 
 FO4 = """* inverter fan-out of 4
 VDD vdd 0 {vdd}
@@ -181,17 +266,26 @@ def main():
     os.makedirs(a.out, exist_ok=True)
     shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), a.run)
 
-    stage, fo4, drv = [], [], []
+    mirror, det, unit, fo4, drv = [], [], [], [], []
     for c in CORNERS:
         name, vdd = c[0], c[2]
         vh = f"{vdd / 2:.3f}"
-        d = {}
-        for cl in (4, 8):
-            deck = header(c) + STAGE.replace("CL", f"{cl}f").replace("VH", vh)
-            d[cl] = run_deck(a.run, f"stage_{name}_{cl}f", deck, ["stage_s"])["stage_s"]
-        stage.append(dict(row=f"lowtrip_{name}", corner=name, stage_4f_ps=round(d[4] * 1e12, 1),
-                          stage_8f_ps=round(d[8] * 1e12, 1),
-                          ps_per_ff=round(slope_ps_per_ff(d[4], d[8], 4e-15, 8e-15), 3)))
+        m = run_deck(a.run, f"mirror_{name}", header(c) + ramp_deck(MIRROR, vdd, vh),
+                     ["i03_a", "i06_a", "i10_a"])
+        mirror.append(dict(row=f"mirror_{name}", corner=name, i03_ua=round(m["i03_a"] * 1e6, 2),
+                           i06_ua=round(m["i06_a"] * 1e6, 2), i10_ua=round(m["i10_a"] * 1e6, 2),
+                           drift_pct=round(100 * (m["i10_a"] - m["i03_a"]) / m["i06_a"], 2)))
+        d = run_deck(a.run, f"det_{name}", header(c) + ramp_deck(DET, vdd, vh), ["vtrip_v", "det_s"])
+        dv = vdd - d["vtrip_v"]
+        if not 0 < dv < vdd:
+            raise ValueError(f"{name}: trip level {d['vtrip_v']} V outside the ramp")
+        u = run_deck(a.run, f"unit_{name}", header(c) + ramp_deck(UNIT, vdd, vh, dv), ["qon_c", "qoff_c"])
+        con, coff = cap_from_charge(u["qon_c"], 8, dv), cap_from_charge(u["qoff_c"], 8, dv)
+        unit.append(dict(row=f"unit_{name}", corner=name, dv_v=round(dv, 3), con_ff=round(con * 1e15, 2),
+                         coff_ff=round(coff * 1e15, 2)))
+        ts = tstep_model_s(con, coff, dv, m["i06_a"])
+        det.append(dict(row=f"det_{name}", corner=name, vtrip_v=round(d["vtrip_v"], 3),
+                        det_ps=round(d["det_s"] * 1e12, 1), tstep_model_ps=round(ts * 1e12, 1)))
         t = run_deck(a.run, f"fo4_{name}", header(c) + FO4.replace("VH", vh), ["fo4_s"])["fo4_s"]
         fo4.append(dict(row=f"fo4_{name}", corner=name, fo4_ps=round(t * 1e12, 1)))
         if name in ("tt", "ss_hot", "ff_cold"):
@@ -200,12 +294,15 @@ def main():
                 t = run_deck(a.run, f"drv_{name}_{load}f", deck, ["drv_s"])["drv_s"]
                 drv.append(dict(row=f"drv_{name}_{load}f", corner=name, load_ff=load,
                                 delay_ps=round(t * 1e12, 1)))
-    write_csv(os.path.join(a.out, "delay_stage.csv"), stage,
-              ["row", "corner", "stage_4f_ps", "stage_8f_ps", "ps_per_ff"])
+    write_csv(os.path.join(a.out, "delay_mirror.csv"), mirror,
+              ["row", "corner", "i03_ua", "i06_ua", "i10_ua", "drift_pct"])
+    write_csv(os.path.join(a.out, "delay_det.csv"), det,
+              ["row", "corner", "vtrip_v", "det_ps", "tstep_model_ps"])
+    write_csv(os.path.join(a.out, "delay_unit.csv"), unit, ["row", "corner", "dv_v", "con_ff", "coff_ff"])
     write_csv(os.path.join(a.out, "delay_fo4.csv"), fo4, ["row", "corner", "fo4_ps"])
     write_csv(os.path.join(a.out, "delay_drv.csv"), drv, ["row", "corner", "load_ff", "delay_ps"])
-    lo, hi, ratio = spread(r["ps_per_ff"] for r in stage)
-    print(f"ramp_slope_spread = {ratio:.3f} ({lo} to {hi} ps/fF)")
+    lo, hi, ratio = spread(r["tstep_model_ps"] for r in det)
+    print(f"tstep_model_spread = {ratio:.3f} ({lo} to {hi} ps)")
 
 
 if __name__ == "__main__":

@@ -1,69 +1,81 @@
 * dly_line: 4-bit current-starved strobe delay line for the Doltag TCAM macro.
 * SAE rises t0 + CODE x tstep after DLI rises (CODE = C3..C0, C3 = MSB) and falls soon after DLI falls.
 *
-* Structure, and why: one current-starved ramp node RMP, discharged by a constant current that
-* mirrors the bench bias, loaded by 15 identical unit capacitors switched in binary groups
-* (1, 2, 4, 8 units by C0..C3). tstep = Cu x dV / I is the difference between two codes, so the
-* fixed parts of the path (input buffers, the detector and the output buffers) fall into t0 only,
-* and every step is one unit capacitor: monotonic by construction, with no mux-path mismatch.
-* Supply dependence: the ramp is sensed by a low-trip detector (strong NMOS, weak PMOS) that
-* switches near Vtn, so dV = VDD - Vtn - d: at 1.08 V the slow process has the higher Vtn, at 1.32 V
-* the fast process the lower, and the starving device's output conductance adds current with VDD.
-* With an ideal unit capacitor the ramp's delay per fF spreads 1.10 (max/min) over the seven corners
-* (delay_stage.csv, rows lowtrip_*). Each unit is half MOS gate cap, half MIM, meant to cancel their
-* opposite process drifts; in this first cut the block's tstep still spreads 54 to 94 ps over the
-* corners (bench dly_line), so the cap mix and the mirror ratio are not final.
-* Bias: the bench feeds IBIAS = 10 uA into the diode XMB; the starving device mirrors it at 24:1 (240 uA,
-* drawn only while RMP ramps).
+* Structure, and why: one ramp node RMP, precharged to VDD while DLI is low and discharged while DLI
+* is high by a constant current I that mirrors the bench bias (IBIAS = 10 uA into the diode, 11:1,
+* 110 uA). RMP carries 15 identical unit capacitors switched in binary groups (1, 2, 4, 8 units by
+* C0..C3) at their bottom plates, so each step is one unit: tstep = (Con - Coff) x dV / I, with
+* dV = VDD - Vtrip (the detector's trip), monotonic by construction and with no mux-path mismatch.
+* Sizing tables (sizing/delay_table.py, schematic): delay_mirror.csv (I against the ramp node's
+* Vds), delay_unit.csv (Con, Coff of one unit over the ramp window), delay_det.csv (Vtrip, detector
+* delay and the model tstep from the other two tables).
+* Corner spread: each unit is a MIM capacitor (+10 % at the ss corners, -10 % at ff) in parallel with
+* an NMOS gate capacitor in inversion (Cox -4 % at ss, +4 % at ff), so Con moves less than the MIM.
+* Supply: dV = VDD - Vtrip follows VDD at a fixed process; it is not designed out. The corner table
+* pairs cap wcs with 1.08 V and cap bcs with 1.32 V, which hides most of it at the seven corners.
+* Disabled units: B is shorted to RMP by a complementary pair (PMOS from EN, NMOS from ENB), so B
+* follows the whole ramp (a PMOS alone fades once RMP is below |Vtp|).
+* t0: a charge step (XCK, driven by the inverted DLI edge) removes Ck x VDD from RMP as the ramp
+* starts, which saves Ck x VDD / I of every code's delay alike (it moves t0, not tstep); a larger Ck
+* lands the code-0 ramp near Vtrip and shortens the first step, so Ck is no larger than t0 needs.
+* Model against bench (schematic): tstep_model_ps 58.9 to 66.2 ps (delay_det.csv) against bench
+* steps of 55.2 to 70.3 ps (benches/dly_line.sp, seven corners).
 .subckt dly_line DLI SAE C0 C1 C2 C3 IBIAS VDD VSS
-* --- bias mirror: IBIAS = 20 uA into the diode, 80 uA ramp current (delay_stage.csv, rows lowtrip_*)
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; diode for IBIAS = 10 uA; L=0.5u for the mirror's output resistance; L=0.5u for output resistance
-XMS S IBIAS VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4      ; ramp current source, 24:1 mirror -> 240 uA; saturated down to RMP ~0.35 V (table rows lowtrip_*)
-XMBC VSS IBIAS VSS VSS sg13_lv_nmos w=10u l=10u ng=1    ; ~1.3 pF holds the mirror gate: XMS goes triode (rest) to saturation (ramp) and its gate charge moves; the diode (7 kohm) alone recovers over ~1.5 ns, which bends the code curve
-* --- input buffer: a fast, sharp edge on the starved inverter so the precharge PMOS does not fight the ramp
-XIA1 DLB DLI VDD VSS dly_inv wn=1u wp=1.5u             ; FO ~6 into XIA2 (delay_fo4.csv); 2.5 um of gate on DLI
-XIA2 DLC DLB VDD VSS dly_inv wn=3u wp=4.5u            ; drives XMN (5u), XMP (3u) and 15 precharge PMOS (7.5u): a sharp edge so XMP does not fight the ramp
-* --- starved inverter: RMP precharged high while DLI is low, ramps down at I/C while DLI is high
-XMP RMP DLC VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1        ; precharge of RMP (the units precharge themselves): SAE falls 0.47 ns after DLI at ss_hot
-XMN RMP DLC S VSS sg13_lv_nmos w=5u l=0.13u ng=2        ; input switch: drops <0.1 V at 240 uA so the mirror stays saturated
-* --- unit capacitors: NMOS gate caps (in inversion over the ramp, which ends near Vtn) behind transmission gates
-XU0  RMP C0 C0B DLC VDD VSS dly_unit
-XU1  RMP C1 C1B DLC VDD VSS dly_unit
-XU2  RMP C1 C1B DLC VDD VSS dly_unit
-XU3  RMP C2 C2B DLC VDD VSS dly_unit
-XU4  RMP C2 C2B DLC VDD VSS dly_unit
-XU5  RMP C2 C2B DLC VDD VSS dly_unit
-XU6  RMP C2 C2B DLC VDD VSS dly_unit
-XU7  RMP C3 C3B DLC VDD VSS dly_unit
-XU8  RMP C3 C3B DLC VDD VSS dly_unit
-XU9  RMP C3 C3B DLC VDD VSS dly_unit
-XU10 RMP C3 C3B DLC VDD VSS dly_unit
-XU11 RMP C3 C3B DLC VDD VSS dly_unit
-XU12 RMP C3 C3B DLC VDD VSS dly_unit
-XU13 RMP C3 C3B DLC VDD VSS dly_unit
-XU14 RMP C3 C3B DLC VDD VSS dly_unit
-* --- code inverters for the transmission gates' PMOS (static levels)
-XI0 C0B C0 VDD VSS dly_inv wn=0.3u wp=0.45u             ; static select: drives 1, 2, 4, 8 TG gates, speed irrelevant
-XI1 C1B C1 VDD VSS dly_inv wn=0.3u wp=0.45u
-XI2 C2B C2 VDD VSS dly_inv wn=0.3u wp=0.45u
-XI3 C3B C3 VDD VSS dly_inv wn=0.3u wp=0.45u
-* --- detector: low trip (near Vtn), so dV = VDD - Vtn - d: at 1.08 V the slow process has the higher Vtn
-XMDN DET RMP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; strong NMOS sets the trip near Vtn
-XMDP DET RMP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1   ; weak PMOS: low trip; its slow rise is in t0 only
-* --- output buffer to SAE (one sg13g2_buf_8 input, ~6 fF, and its wire)
-XO1 DEB DET VDD VSS dly_inv wn=0.5u wp=0.75u            ; light load on the detector's slow edge
-XO2 SAE DEB VDD VSS dly_inv wn=1u wp=1.5u               ; drives the buf_8 input and the wire to it
+* --- bias mirror (bench IBIAS = 10 uA) and ramp switch, precharge, charge step
+XB   IBIAS S VSS dly_bias                                  ; 108 to 112 uA into the ramp at Vds 0.6 V (delay_mirror.csv i06_ua, all rows)
+XMP  RMP DLI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; precharge: SAE low again within 0.9 ns after DLI falls at every corner, code 15 (dly_line bench fall15_ps; limit 1.5 ns)
+XMN  RMP DLI S VSS sg13_lv_nmos w=4u l=0.13u ng=1          ; ramp switch: 4u so its drop leaves S near RMP; at Vds 0.3 V the mirror still gives 96 uA (delay_mirror.csv mirror_ss_hot)
+XIK  DLB DLI VDD VSS dly_inv wn=2u wp=3u                   ; drives the charge step at the DLI edge itself (a later step lands after low codes trip)
+XCK  RMP DLB cap_cmim w=4.2u l=4.2u                        ; charge step ~27 fF x VDD, ~2.2 units of Con x VDD / dV (delay_unit.csv unit_ff_cold): t0 at ff_cold 238 ps (dly_line bench; limit 250)
+* --- enable complements for the disabled units' NMOS shorts
+XI0  EB0 C0 VDD VSS dly_inv wn=0.3u wp=0.45u               ; one unit
+XI1  EB1 C1 VDD VSS dly_inv wn=0.3u wp=0.45u               ; two units
+XI2  EB2 C2 VDD VSS dly_inv wn=0.5u wp=0.75u               ; four units
+XI3  EB3 C3 VDD VSS dly_inv wn=0.5u wp=0.75u               ; eight units (0.15u gates each); static by the DLI edge, so no speed is needed
+* --- unit capacitors (delay_unit.csv rows unit_*)
+XU0  RMP C0 EB0 VDD VSS dly_unit
+XU1  RMP C1 EB1 VDD VSS dly_unit
+XU2  RMP C1 EB1 VDD VSS dly_unit
+XU3  RMP C2 EB2 VDD VSS dly_unit
+XU4  RMP C2 EB2 VDD VSS dly_unit
+XU5  RMP C2 EB2 VDD VSS dly_unit
+XU6  RMP C2 EB2 VDD VSS dly_unit
+XU7  RMP C3 EB3 VDD VSS dly_unit
+XU8  RMP C3 EB3 VDD VSS dly_unit
+XU9  RMP C3 EB3 VDD VSS dly_unit
+XU10 RMP C3 EB3 VDD VSS dly_unit
+XU11 RMP C3 EB3 VDD VSS dly_unit
+XU12 RMP C3 EB3 VDD VSS dly_unit
+XU13 RMP C3 EB3 VDD VSS dly_unit
+XU14 RMP C3 EB3 VDD VSS dly_unit
+* --- detector (delay_det.csv rows det_*)
+XD   RMP SAE VDD VSS dly_det
 .ends dly_line
 
-* unit capacitor: a transmission gate (full swing, so Cu follows RMP from VDD down to the detector's
-* trip), a precharge PMOS and a hold PMOS on the cap side T, so every unit starts each ramp at VDD.
-.subckt dly_unit RMP EN ENB PRE VDD VSS
-XMTN RMP EN T VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; TG NMOS: carries the end of the ramp (RMP near Vtn); its lag Ron*Cu*slope shortens the low codes' steps
-XMTP RMP ENB T VDD sg13_lv_pmos w=1u l=0.13u ng=1       ; TG PMOS: carries the top of the ramp
-XMTQ T PRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     ; precharges Cu to VDD while DLI is low (~0.4 ns at ss_hot)
-XMTK T EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1     ; holds an unused unit at VDD (= RMP's rest level): no charge sharing when a code bit turns on
-XMCU VSS T VSS VSS sg13_lv_nmos w=1.75u l=0.5u ng=1     ; MOS half of Cu (~9 fF): thinner oxide at ff -> more C
-XCMU T VSS cap_cmim w=2.85u l=2.85u                      ; MIM half of Cu (~12.6 fF): wcs at ss -> more C; the halves cancel the process drift
+* bias mirror: the bench's current into a diode, copied 11:1 into the ramp source S.
+.subckt dly_bias IBIAS S VSS
+XMB  IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1     ; diode: L = 1u for output resistance; the copy still moves 14 to 17 % between Vds 0.3 and 1.0 V (delay_mirror.csv drift_pct)
+XMS  S IBIAS VSS VSS sg13_lv_nmos w=5.5u l=1u ng=11        ; 11 fingers of the diode's size: 110 uA (delay_mirror.csv i06_ua), with Con sets tstep (delay_det.csv tstep_model_ps)
+XMBC VSS IBIAS VSS VSS sg13_lv_nmos w=10u l=10u ng=1       ; ~0.8 pF on the mirror gate: S's ~1 V swing through XMS's overlap (~2 fF) moves it ~2.5 mV
+.ends dly_bias
+
+* detector: an inverter on the ramp with regenerative feedback, then the SAE driver.
+.subckt dly_det RMP SAE VDD VSS
+XMDN DET RMP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1        ; Wp/Wn = 1: Vtrip 0.40 to 0.60 V, dV 0.64 to 0.73 V (delay_det.csv vtrip_v, delay_unit.csv dv_v)
+XMDP DET RMP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; pulls DET up as RMP falls
+XO1  DEB DET VDD VSS dly_inv wn=0.6u wp=0.5u               ; low trip on DET, so the feedback engages early
+XMF  DET DEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1      ; regenerative pull-up: DET snaps once DEB starts to fall; weaker than XMDN for the reset
+XO2  SAE DEB VDD VSS dly_inv wn=1u wp=1.5u                 ; drives one sg13g2_buf_8 input and its wire: 83 to 188 ps from the trip (delay_det.csv det_ps)
+.ends dly_det
+
+* unit capacitor: MIM and NMOS gate capacitance from RMP to the bottom node B. Enabled (EN high):
+* B is held at VSS. Disabled: B is shorted to RMP, so the unit holds (almost) no charge.
+.subckt dly_unit RMP EN ENB VDD VSS
+XCU  RMP B cap_cmim w=1.97u l=1.97u                        ; MIM half of Con 12.0 to 12.5 fF (delay_unit.csv con_ff): tstep_model 59 to 66 ps, mid-window (delay_det.csv)
+XMCN B RMP B VSS sg13_lv_nmos w=0.69u l=0.69u ng=1         ; NMOS half of Con in inversion: drifts against the MIM, Con within 4 % over the corners (delay_unit.csv con_ff)
+XMBN B EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; enable: Ron (~2 kohm) x Con (delay_unit.csv con_ff) ~ 25 ps lag, Vgs = VDD whatever RMP does
+XMBP B EN RMP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1        ; disable short, high part of the ramp; minimum size: B's junctions are Coff 2.0 to 2.1 fF (delay_unit.csv coff_ff)
+XMBS B ENB RMP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1       ; disable short, low part of the ramp (the PMOS fades below |Vtp|); minimum size, in Coff (delay_unit.csv coff_ff)
 .ends dly_unit
 
 * plain CMOS inverter used inside the block

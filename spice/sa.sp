@@ -1,66 +1,82 @@
-* sa: StrongARM latch sense amplifier with a NAND SR latch and a flag buffer.
-* INP = ML, INN = reference. SAE high evaluates, SAE low resets (OP, ON, P, Q precharged to VDD,
-* tail off). FLAG = 1 when INP > INN at the SAE rising edge; it holds while SAE is low.
-* Input pair NMOS: both inputs lie between about 0.6 V and VDD - 0.1 V (VT 0.34 V at ss_cold for
-* L = 0.35: 361 mV at ss_cold, gmid_corners.csv nmos ss_cold L=0.35). The pair's drains P, Q are not the latch
-* outputs: the cross-coupled NMOS sit between, so the full-swing outputs do not reach the input
-* gates directly (kick), and P, Q are precharged so each decision starts from the same state.
-* Offset budget (delvto sigma 3.9 mV um / sqrt(WL) NMOS, 2.2 PMOS; pair in quadrature x sqrt 2):
-*   input pair 3.4 x 0.35 = 1.19 um2: 3.6 mV a device, 5.1 mV the pair
-*   latch NMOS 2.0 x 0.15 = 0.3 um2: 7.1 mV a device, 10 mV the pair, about 3.4 mV at the input
-*     through a pair gain of about 3
-*   latch PMOS 1.0 x 0.15 = 0.15 um2: 5.7 mV a device, 8 mV the pair, about 2.7 mV at the input
-* At fixed area the latch takes the short L (0.15, not 0.3): W/L 4x, regeneration faster; at
-* ss_hot SAE to FLAG went 631 -> 530 ps (sa_offset). The input pair at L = 0.35 (the floor):
-* 530 -> 503 ps.
-*   with factuo and W, L terms about 7 mV in quadrature, against 9.
+* sa: StrongARM latch sense amplifier with a set/reset output latch that drives FLAG.
+* INP = ML, INN = reference. SAE high evaluates, SAE low resets (ON, OP precharged to VDD, tail
+* off). FLAG = 1 when INP > INN at the SAE rising edge; it holds while SAE is low, until the next
+* SAE rising edge.
+* Input pair NMOS: both inputs lie between about 0.6 V and VDD - 0.1 V (vt_cc 361 mV at L = 0.35,
+* gmid_corners.csv nmos ss_cold 0.35). The pair's drains P, Q are not the latch outputs: the
+* cross-coupled NMOS sit between, so the full-swing outputs do not reach the input gates.
+* Offset (delvto sigma 3.9 mV um / sqrt(WL) NMOS, 2.2 PMOS). The input pair at its high common mode
+* runs at gm/ID of about 3, so the integration before the latch NMOS conduct has a gain of about 1
+* only: each pair's term is its device sigma x sqrt 2 x its input-referred sensitivity (offset
+* change over a gate shift of one device, sa_offset deck at tt with a 10 mV gate source):
+*   input pair   3.4 x 0.35 = 1.19 um2: 3.6 mV a device, x 0.91 x sqrt 2 = 4.6 mV
+*   latch NMOS   4.0 x 0.30 = 1.20 um2: 3.6 mV a device, x 0.91 x sqrt 2 = 4.6 mV
+*     (2.0 x 0.15 had a sensitivity of 1.43: 14 mV, the term that set 13.5 mV sigma before;
+*     W/L kept at 13 so that the latch's current, and its speed, stay)
+*   latch PMOS   2.0 x 0.15 = 0.30 um2: 4.0 mV a device, x 0.40 x sqrt 2 = 2.3 mV
+*   delvto terms 6.9 mV in quadrature; factuo and the W, L draws add about 1 to 2 mV.
+* P and Q are not precharged: they float at about VDD - VT below ON, OP in reset, so the latch
+* NMOS conduct as soon as the tail turns on and act as cascodes during the integration. This took
+* the latch NMOS sensitivity from 1.43 to 1.0 and the StrongARM decision from 127 to 112 ps at
+* ss_hot (no reset device drain on P, Q).
 * Tables: sizing/tables/gmid_corners.csv and gmid_tt.csv (rows cited as device corner L).
 .subckt sa INP INN SAE FLAG VDD VSS
 * ---- StrongARM
-* tail: minimum L, wide, so that the pair's sources fall fast at the strobe (ion 217 uA/um at
-* ss_hot gives about 0.4 mA, the pair's common-mode current at 0.83 V in)
+* tail: minimum L, wide: the pair's sources fall within about 50 ps of the strobe (ion 217 uA/um,
+* nmos ss_hot 0.13: about 0.4 mA); a narrower tail raises the pair's gm/ID but 1.0 um cost 60 ps
 XMT    TAIL SAE  VSS  VSS sg13_lv_nmos w=2.0u  l=0.13u ng=1  ; tail switch
-* input pair, separate instances: 1.19 um2 each for offset, L = 0.35 um. gmid_corners.csv nmos
-* tt L=0.35: Cgg 2.7 fF/um, so about 9 fF of gate, the ML's amplifier load
+* input pair, separate instances: 1.19 um2 each for offset, L = 0.35 um (the floor). cgg 2.27 to
+* 2.72 fF/um (gmid_tt.csv nmos 0.35, gmid_corners.csv nmos 0.35): about 9 fF on the ML
 XMIP   P    INP  TAIL VSS sg13_lv_nmos w=3.4u  l=0.35u ng=1  ; input INP (ML)
 XMIN   Q    INN  TAIL VSS sg13_lv_nmos w=3.4u  l=0.35u ng=1  ; input INN (reference)
 * kick compensation: an NMOS gate on each input, source and drain on SAE. While SAE is low its
-* channel is on and holds Cox W L (Vin - VT); SAE rising empties it, returning to the input the
-* charge that the input device's channel draws as its source falls at the strobe (about 4 fC: on
-* a 55 fF ML a 70 to 90 mV dip, most of it before the decision; the reference's 2 pF does not
-* follow, so it was a systematic offset of +89 mV at tt without compensation). W = 1.4 um
-* x 0.5 um (0.59 of the input gate's area) nulls the systematic offset (sa_offset, input
-* 2.4 x 0.5 at tt: -6.5 mV at 1.4 um, +18 mV at 1.0, +44 mV at 0.6; with the final input pair
-* +1.3 mV at ss_hot); a full-size one overshoots. The one on INN keeps the pair
-* symmetric and cancels the same draw on the shared reference.
-XMKIP  SAE  INP  SAE  VSS sg13_lv_nmos w=1.4u  l=0.5u  ng=1  ; kick compensation on INP
-XMKIN  SAE  INN  SAE  VSS sg13_lv_nmos w=1.4u  l=0.5u  ng=1  ; kick compensation on INN
-* cross-coupled NMOS: 0.3 um2 for offset (W 2.0, L 0.15)
-XMNP   ON   OP   P    VSS sg13_lv_nmos w=2.0u  l=0.15u ng=1  ; latch NMOS, ON side
-XMNN   OP   ON   Q    VSS sg13_lv_nmos w=2.0u  l=0.15u ng=1  ; latch NMOS, OP side
-* cross-coupled PMOS: 0.15 um2 for offset (W 1.0, L 0.15)
-XMPP   ON   OP   VDD  VDD sg13_lv_pmos w=1.0u  l=0.15u ng=1  ; latch PMOS, ON side
-XMPN   OP   ON   VDD  VDD sg13_lv_pmos w=1.0u  l=0.15u ng=1  ; latch PMOS, OP side
-* reset PMOS: restore ON, OP, P, Q to VDD within the low half of SAE (about 1 ns); small, as
-* their drains load the latch. ion 121 uA/um at ss_hot (pmos ss_hot L=0.13)
+* channel holds Cox W L (Vin - VT); SAE rising empties it into the input, returning the charge
+* that the input device's channel draws as its source falls at the strobe. W = 0.8 um x 0.5 um
+* nulls the systematic offset at tt (about -52 mV per um of W, sa_offset at tt).
+* The one on INN keeps the pair symmetric and cancels the same draw on the shared reference.
+XMKIP  SAE  INP  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INP
+XMKIN  SAE  INN  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INN
+* cross-coupled NMOS: 1.2 um2 for offset (above); L = 0.3 so that the 2 nm L draw is 0.7%
+XMNP   ON   OP   P    VSS sg13_lv_nmos w=4.0u  l=0.30u ng=1  ; latch NMOS, ON side
+XMNN   OP   ON   Q    VSS sg13_lv_nmos w=4.0u  l=0.30u ng=1  ; latch NMOS, OP side
+* cross-coupled PMOS: 0.3 um2; 2 um pulls the winning output back up from its common-mode dip
+* (to about 0.6 V at ss_hot), which drives the latch NMOS harder: faster regeneration
+XMPP   ON   OP   VDD  VDD sg13_lv_pmos w=2.0u  l=0.15u ng=1  ; latch PMOS, ON side
+XMPN   OP   ON   VDD  VDD sg13_lv_pmos w=2.0u  l=0.15u ng=1  ; latch PMOS, OP side
+* reset PMOS: restore ON, OP (and through the latch NMOS, P, Q) within the low half of SAE;
+* small, as their drains load the latch. ion 121 uA/um (pmos ss_hot 0.13)
 XMRON  ON   SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset ON
 XMROP  OP   SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset OP
-XMRP   P    SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset P
-XMRQ   Q    SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset Q
-* ---- NAND SR latch: ON low (INP > INN) sets M = 1, OP low resets it. Both high in reset: hold.
-* Each StrongARM output drives one NAND input, so the two sides see equal loads.
-* M = NAND(ON, MB), MB = NAND(OP, M). Series NMOS 0.6 um, PMOS 0.45: with 0.3/0.3 the M to MB
-* stage alone took 143 ps at ss_hot; 0.6/0.45 brought SAE to FLAG from 503 to 462 ps.
-XMS1N  M    ON   S1   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1  ; NAND(ON, MB), series NMOS
-XMS2N  S1   MB   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1  ; NAND(ON, MB), series NMOS
-XMS1P  M    ON   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; NAND(ON, MB) pull-up
-XMS2P  M    MB   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; NAND(ON, MB) pull-up
-XMR1N  MB   OP   R1   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1  ; NAND(OP, M), series NMOS
-XMR2N  R1   M    VSS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1  ; NAND(OP, M), series NMOS
-XMR1P  MB   OP   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; NAND(OP, M) pull-up
-XMR2P  MB   M    VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; NAND(OP, M) pull-up
-* ---- flag buffer: FLAG = not MB = M. Drives about 10 fF of pin wire and a kit buffer input
-* (about 2 fF): 0.6/1.2 um switches 12 fF in about 40 ps at ss_hot (nmos ss_hot L=0.13 217 uA/um).
-XMBN   FLAG MB   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  ; flag buffer pull-down
-XMBP   FLAG MB   VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1  ; flag buffer pull-up, 2x for PMOS mobility
+* ---- output latch: ON low (INP > INN) sets FLAG, OP low resets it. The set edge comes from a
+* PMOS driven by ON itself (no gate between), the reset edge through one inverter on OP and an
+* NMOS; each driver cuts the keeper that would fight it (gated keepers), so FLAG is held by a
+* full static path while SAE is low. FLAGB is the mirror image, so that ON and OP see the same
+* gates (an inverter, a driver PMOS and a keeper NMOS each): no load imbalance, no offset.
+* The keeper NMOS gated by ON (OP) sits at VSS, under the one gated by FLAGB (FLAG): its channel
+* is then inverted in either stored state, so ON and OP load does not depend on the previous
+* decision (at the FLAG side it was: a hysteresis of -15.6 mV between the previous decisions 1
+* and 0, sa_offset at tt; -49 mV in the NAND latch before)
+* inverters on ON, OP: P 3x N puts the threshold a little above mid-rail, so the reset edge
+* starts earlier (FLAG fall at VREF_LO, ss_hot: 401 ps with 0.6/0.3 and a 0.6 um reset NMOS,
+* 370 ps now), still below the outputs' common-mode dip (to about 0.64 V at ss_hot)
+XIONN  ONB  ON   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; ON inverter, pull-down
+XIONP  ONB  ON   VDD  VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; ON inverter, pull-up
+XIOPN  OPB  OP   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; OP inverter, pull-down
+XIOPP  OPB  OP   VDD  VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1  ; OP inverter, pull-up
+* FLAG: 10 fF pin wire, a kit buffer input (about 2 fF) and its drains, about 14 fF. Set PMOS
+* 1.5 um: 180 uA (pmos ss_hot 0.13, 121 uA/um) about 40 ps; 1.0 um was 40 ps slower. Reset
+* NMOS 1.0 um: 217 uA (nmos ss_hot 0.13)
+XFPS   FLAG ON   VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1  ; set FLAG
+XFNR   FLAG OPB  VSS  VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; reset FLAG
+XFKP1  FK1  FLAGB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; keeper FLAG high
+XFKP2  FLAG OPB  FK1  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; cut by reset
+XFKN1  FK2  ON   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; cut by set
+XFKN2  FLAG FLAGB FK2 VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; keeper FLAG low
+* FLAGB: the mirror image
+XGPS   FLAGB OP  VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1  ; set FLAGB (FLAG reset)
+XGNR   FLAGB ONB VSS  VSS sg13_lv_nmos w=1.0u  l=0.13u ng=1  ; reset FLAGB (FLAG set)
+XGKP1  GK1  FLAG VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; keeper FLAGB high
+XGKP2  FLAGB ONB GK1  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  ; cut by set
+XGKN1  GK2  OP   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; cut by reset
+XGKN2  FLAGB FLAG GK2 VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  ; keeper FLAGB low
 .ends sa

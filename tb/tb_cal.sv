@@ -67,7 +67,8 @@ module tb_cal;
             code = 15; err = 1; edges = 13;
             return;
         end
-        c = r + 1; tries = 0; confirms = 0;
+        c = (r + 1 + 2 > 15) ? 15 : r + 1 + 2;   // two guard codes past the earliest
+        tries = 0; confirms = 0;
         forever begin
             bit miss_reads_match;
             seq[nseq++] = c;
@@ -144,23 +145,24 @@ module tb_cal;
     endtask
 
     initial begin
-        // Hand table: code = max(T, 1) for T = 0..15 (code 0 is never tested), T = 16 fails.
+        // Hand table: code = min(max(T, 1) + 2, 15) for T = 0..15 (code 0 is never tested; two
+        // guard codes), T = 16 fails.
         for (int t = 0; t <= 16; t++)
-            run_case("sweep", t, 0, 16, (t == 16) ? 15 : ((t == 0) ? 1 : t), t == 16);
+            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 2 > 15 ? 15 : ((t == 0) ? 1 : t) + 2), t == 16);
         // Confirmation retries: the miss replica still reads match at 1, 2 or 3 confirmations.
-        run_case("retry once", 5, 1, 16, 6, 0);
-        run_case("retry twice", 5, 2, 16, 7, 0);
+        run_case("retry once", 5, 1, 16, 8, 0);
+        run_case("retry twice", 5, 2, 16, 9, 0);
         run_case("retries exhausted", 5, 3, 16, 15, 1);
-        run_case("retry stops at 15", 14, 2, 16, 15, 1);
-        run_case("retry reaches 15", 14, 1, 16, 15, 0);
-        run_case("no retry past 15", 15, 1, 16, 15, 1);
+        run_case("retry stops at 15", 12, 2, 16, 15, 1);
+        run_case("retry reaches 15", 12, 1, 16, 15, 0);
+        run_case("no retry past 15", 13, 1, 16, 15, 1);
         // Match replica failures: at the first confirmation, and after a retry.
         run_case("match fails", 5, 0, 5, 15, 1);
         run_case("match fails on retry", 5, 1, 6, 15, 1);
-        run_case("match holds to 13", 12, 0, 13, 12, 0);
+        run_case("match holds to 13", 10, 0, 13, 12, 0);
         // The flags arrive late in the cycle (4.5 ns after the edge): still read right.
         rep.flag_delay = 4.5;
-        run_case("late flags", 9, 0, 16, 9, 0);
+        run_case("late flags", 9, 0, 16, 11, 0);
         rep.flag_delay = 2.5;
 
         $display("tb_cal: %0d passed, %0d failed", passed, failed);

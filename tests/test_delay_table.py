@@ -36,23 +36,41 @@ def test_parse_empty_fails():
         dt.parse_measures("", ["stage_s"])
 
 
-def test_slope_known_answer():
-    # 100 ps at 4 fF, 140 ps at 8 fF: 10 ps/fF (a factor of 1e3 or 2 off fails)
-    assert dt.slope_ps_per_ff(100e-12, 140e-12, 4e-15, 8e-15) == pytest.approx(10.0)
+def test_cap_from_charge_known_answer():
+    # eight units drew 44 fC over 0.5 V: 11 fF each (a factor of 2 or 8 off fails)
+    assert dt.cap_from_charge(44e-15, 8, 0.5) == pytest.approx(11e-15)
 
 
-def test_slope_swapped_order_same_answer():
-    assert dt.slope_ps_per_ff(140e-12, 100e-12, 8e-15, 4e-15) == pytest.approx(10.0)
+def test_cap_from_charge_sign_of_source_current_ignored():
+    # ngspice reports a source's current with either sign depending on its direction
+    assert dt.cap_from_charge(-44e-15, 8, 0.5) == pytest.approx(11e-15)
 
 
-def test_slope_wrong_sign_fails():
+def test_cap_from_charge_bad_inputs_fail():
     with pytest.raises(ValueError):
-        dt.slope_ps_per_ff(140e-12, 100e-12, 4e-15, 8e-15)
-
-
-def test_slope_equal_loads_fails():
+        dt.cap_from_charge(44e-15, 0, 0.5)
     with pytest.raises(ValueError):
-        dt.slope_ps_per_ff(100e-12, 140e-12, 4e-15, 4e-15)
+        dt.cap_from_charge(44e-15, 8, 0.0)
+    with pytest.raises(ValueError):
+        dt.cap_from_charge(0.0, 8, 0.5)
+
+
+def test_tstep_model_known_answer():
+    # (11 fF - 1 fF) x 0.6 V / 100 uA = 60 ps
+    assert dt.tstep_model_s(11e-15, 1e-15, 0.6, 100e-6) == pytest.approx(60e-12)
+
+
+def test_tstep_model_swapped_caps_fail():
+    # Con and Coff in the wrong order must not give a (negative) step
+    with pytest.raises(ValueError):
+        dt.tstep_model_s(1e-15, 11e-15, 0.6, 100e-6)
+
+
+def test_tstep_model_bad_swing_or_current_fail():
+    with pytest.raises(ValueError):
+        dt.tstep_model_s(11e-15, 1e-15, -0.6, 100e-6)
+    with pytest.raises(ValueError):
+        dt.tstep_model_s(11e-15, 1e-15, 0.6, 0.0)
 
 
 def test_spread_both_orders():

@@ -12,6 +12,35 @@ command that showed it.
   2.4 mA drawn; 105 nodes: 0 mA). Fix: the supply net is VPWR in tcam_array, doltag and the
   benches' top level; the leaf blocks keep VDD on their short instance lines.
 
+## Sense amplifier and row (benches/sa_offset.sp, benches/row.sp)
+- **The strobe's kick became a systematic offset** (+89 mV at tt). Cause: the input pair's channel
+  charge is drawn from the 45 fF matchline at the strobe while the 2 pF reference does not move.
+  Fix: an SAE-driven compensation gate on each input; the systematic offset is now -6.3 to +5.4 mV
+  over five corners.
+- **Offset sigma 13.5 mV over 30 samples at tt, against 12.** Cause: at the high input common mode
+  the pair runs at gm/ID of about 3, so the gain before the latch NMOS conduct was about 0.7 and
+  the 2.0 x 0.15 latch NMOS referred with a sensitivity of 1.43. Fix: latch NMOS 4.0 x 0.3, no
+  precharge of the pair's drains (the latch NMOS conduct at once and act as cascodes), latch PMOS
+  2.0 x 0.15: 8.54 mV over 30 samples at tt.
+- **Latch NMOS widened at L = 0.15 (6 um)**: the sensitivity rose to 1.85 and nothing was gained.
+  Fix: the area goes into L.
+- **A weaker tail (0.6 to 1.0 um)** raised the pair's gm/ID but cost 60 to 150 ps at ss_hot. Kept
+  2.0 um.
+- **Strobe to flag 631 ps, then 462 ps at ss_hot, against 400.** Cause: the latch at L = 0.3 and
+  an SR latch three gates behind a slowly falling output (340 ps of the 462). Fix: FLAG set by a
+  PMOS driven by ON and reset through one inverter and an NMOS, with gated keepers: 370 ps worst.
+- **Hysteresis of -15.6 mV in the first output latch.** Cause: the keeper NMOS gated by ON sat at
+  the FLAG side, so its channel loaded ON only when FLAG = 0. Fix: the gated device at VSS (+3.3 mV).
+  An equaliser on the pair's drains, added first for it, did nothing (wrong diagnosis) and was
+  removed.
+- **Kick on the matchline 76 to 153 mV against about 50 mV** (open). Most of it comes after the
+  decision; the part before it is inside the offset figure.
+- **Row bench: the reference had not settled** (1 kOhm into 2 pF, ramped with the supply): the
+  offset read 76 mV off. Fix: the reference source is on from t = 0.
+- **Bench: a FLAG of -5e-5 V tripped the failed-measurement check.** Fix: compare against -0.5.
+- **Bench: the resolve loop counter was not reset** after a new loop, so the resolve figures
+  printed their initial values. Fixed.
+
 ## Logic and co-simulation (benches/cosim_smoke.sp, tb/)
 - **Comparisons in a `.control` block wrote stray files.** Cause: `>` in a `let` is output
   redirection. Fix: `gt` and `lt`.
@@ -34,12 +63,37 @@ command that showed it.
   negative (-3.7 ps) at ss_hot. Fix: back to transmission gates.
 - **The mirror gate bounced** (200 fF against a 7 kOhm diode): the charge moved as the current
   source switched recovered over about 1.5 ns and bent the delay against code. Fix: 1.3 pF on the
-  gate; ff_cold flattened, ss_hot still bows (open).
+  gate; ff_cold flattened, ss_hot still bowed.
+- **The first cut's steps grew with code and the fast corners ran slow.** Cause: a slow detector
+  whose extra delay depends on the ramp slope, a trip near Vtn that made the swing follow VDD, and
+  a ramp switch short of headroom near the end of the ramp. Fix: a regenerative detector with
+  Wp/Wn = 1 and a 4 um switch.
+- **MIM-only units with a plain inverter detector: steps 52 to 82 ps.** Cause: the MIM capacitor
+  is +10 % at ss and -10 % at ff, and the detector is slow at ss_cold (near weak inversion at
+  1.08 V). Fix: half MIM and half NMOS inversion capacitor per unit.
+- **A supply-independent threshold (a PMOS current comparator) spread 1.30 over the corners**, an
+  accumulation-mode PMOS capacitor was not flat over 0.3 to 1.2 V: both rejected.
+- **Mixed units raised t0 at ff_cold to about 345 ps** (the disabled NMOS capacitors' leftover
+  capacitance). Fix: a charge step (an inverter into a MIM capacitor) that removes the same charge
+  from every code: t0 210 ps with 4.2 um; 4.6 um dropped the first step to 50 ps, a delayed charge
+  step to 39.5 ps: both reverted.
+- **The first step short (51.6 ps at ss_hot, 51.9 at sf).** Cause: the disabled units' PMOS-only
+  short fades once the ramp is below the PMOS threshold. Fix: a complementary short, which raised
+  t0 at ff_cold to 250 ps (the bottom-node junctions now seen); an 11:1 mirror with a 13 % larger
+  unit brought t0 back to 238 ps with the first step 56.1 ps at ss_hot.
+- **Step pairs at codes 7/8 and 11/12 at the ss corners (open: 70.3 ps at ss_cold against 70).**
+  A code's delay is 3 to 5 ps shorter in the cycle right after its units were enabled; memory on
+  the mirror gate and the current source's swing were tested and ruled out.
 - **The bench paired the k-th DLI rise with the k-th SAE rise**, and gave negative delays once SAE
   had an extra edge during the supply ramp. Fix: each SAE edge is measured from its own DLI edge.
 
 ## Phase generator (benches/drivers.sp)
 - **First version: 8 gates from CLK to SEN, 626 ps at tt.** Fix: a 4-gate path, with CLK AND NOT
-  SAEd computed ahead. Still over the 200 ps budget at ss_hot (408 ps, open).
+  SAEd computed ahead: 408 ps at ss_hot.
+- **CLK to SEN 408 ps at ss_hot.** Cause: CKS came from an inv_1 and a slow-rising nor2_1 after
+  PRE_N, then one nand2_2 and an inv_8 at a fan-out of about 5. Fix: CKS from a NAND2 and an
+  inverter, PON from two NOR2s, PRE_N on an inv_8, SEN's NAND doubled: 300 ps at ss_hot (open
+  against 200 ps: with PRE_N = CLK or SEN, four stages of about one FO4 each, 120 ps at ss_hot, lie
+  between CLK and SEN).
 - **WEN from two dlygate4sd3 cells ended 1.44 ns after the edge at ss_hot**, past 1.2 ns (0.3 ns
   before CLK falls at 333 MHz). Fix: one cell.
