@@ -3,6 +3,10 @@
 * supply through the package's series R and L into the macro's own decoupling; CLK, the pins and
 * the references through source impedances with real edges; output pins loaded.
 .include $ROOT/spice/tcam_row.sp
+* Accuracy: reltol 2e-3 (2.4 mV at 1.2 V) for the whole-macro decks, against ngspice's 1e-3: it cut
+* the transient iterations by 22 % on the first two cycles (811 against 1043), which keeps CI's
+* eight macro runs in its time; the margins it judges are 80 mV and more.
+.option reltol=2e-3
 .include $ROOT/spice/tcam_array.sp
 .include $ROOT/spice/tcam_ctrl_io.sp
 .include $ROOT/spice/doltag.sp

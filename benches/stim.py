@@ -18,7 +18,7 @@ from pathlib import Path
 BITS = 16
 WORDS = 16
 RESET_CYCLES = 3        # supply ramp and reset, RST_N low
-CAL_ALLOWANCE = 17      # cycles from reset release to the first user operation (limit: 40)
+CAL_ALLOWANCE = 16      # cycles from reset release to the first user operation (limit: 40)
 SEED_RANDOM_KEYS = "macro_random_keys"
 SEED_RANDOM_WORDS = "macro_random_words"
 SEED_POWER_UP = "cell_power_up"
