@@ -7,7 +7,7 @@ Doltag macro: power-up, calibration, 16 writes, 32 searches, flag hold, droop se
 * Figures (benches/macro_post.py macro, from the waveforms): wrong_flags, cal_cycles, cal_err,
 * flag_delay_ns, margin_match_mv, margin_miss_mv, droop_wrong_flags, power_mw,
 * mid_margin_match_mv, mid_margin_miss_mv, phase_overlap_ps, phase_gap_ps.
-.param tclk=5e-9 droop=0 ibias=20e-6
+.param tclk=5e-9 droop=0 ibias=10e-6
 .include $ROOT/benches/macro_stim.inc
 .include $ROOT/benches/rig.inc
 .end

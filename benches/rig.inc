@@ -27,7 +27,8 @@ Vrefhi vrefhi_src 0 {vdd-0.25+0.145}
 Rrefhi vrefhi_src vref_hi 200
 Vreflo vreflo_src 0 {vdd-0.25-0.2}
 Rreflo vreflo_src vref_lo 200
-* delay-line bias: bench current from the bench supply (counted in its power)
+* delay-line bias: the bench current (10 uA, as spice/dly_line.sp is designed for), drawn from the
+* bench supply so that it counts in the supply power
 Ibias vsup ibias {ibias}
 
 XDUT clk rst_n se we key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2

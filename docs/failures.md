@@ -12,6 +12,29 @@ command that showed it.
   2.4 mA drawn; 105 nodes: 0 mA). Fix: the supply net is VPWR in tcam_array, doltag and the
   benches' top level; the leaf blocks keep VDD on their short instance lines.
 
+- **The miss replica calibrated the strobe too early for the specification's margin.** Macro deck
+  at tt (schematic, 200 and 333 MHz, before the guard codes): the SAR settled on code 1 and every
+  flag was right, but the worst real one-bit miss was only 52 mV (200 MHz) and 7 mV (333 MHz)
+  below VREF at the strobe instant (SAE at 50 % at the amplifiers). Cause: the StrongARM keeps
+  integrating after its strobe while a one-bit-miss matchline falls at about 1.8 mV/ps, and the
+  kick compensation bumps every ML up at the strobe, so the replica resolves at a code where the
+  rows are still near VREF at that instant. Fix: two guard codes after the SAR's earliest
+  resolving code (tcam_ctrl GUARD = 2, about 120 ps), confirmed by the replicas at the final code.
+- **At ss_hot (333 MHz, schematic, before the guard codes) 24 wrong flags and a miss margin of
+  -126 mV** (open). Two findings: (1) after the first user search the real rows' flags hardly
+  ever rise again (an expected 0 to 1 with the ML 370 mV above VREF stays at 0), while falls and
+  the miss replica's rises work; (2) the real rows' MLs start each search 60 to 80 mV above VDD
+  and the miss replica's only 14 mV, so at the strobe a real one-bit miss lies 130 mV above the
+  replica's ML and the replica calibrates early. Causes not yet found.
+- **The macro decks fed the delay line 20 uA where it is designed for 10 uA** (a bench default
+  left from the plan's first guess): the steps halved. Found by reading the decks against the
+  block's header before the sign-off run. Fix: ibias = 10e-6 in the macro and mismatch decks;
+  the runs above were made with 20 uA.
+- **The post-processing read a schedule newer than the run's stimulus** (a run of the macro deck
+  started before benches/stim.py was re-run with another calibration allowance): it reported no
+  strobe in a search cycle. Fix: none in the product (the deck and its schedule are generated
+  together and committed together); re-read with the matching schedule.
+
 ## Sense amplifier and row (benches/sa_offset.sp, benches/row.sp)
 - **The strobe's kick became a systematic offset** (+89 mV at tt). Cause: the input pair's channel
   charge is drawn from the 45 fF matchline at the strobe while the 2 pF reference does not move.
