@@ -11,7 +11,8 @@
 *   3       full match (FLAG 0 to 1)      one-bit miss, far cell
 * Figures (schematic, or the extracted row when signoff supplies it):
 *   wrong_flags      flags not as above, read just before the next strobe (L read in cycles 1-3)
-*   ml_edge_over_mv  highest ML (R or L) above the supply at a search edge, cycles 1-3
+*   ml_edge_over_mv  highest ML (R or L) above the supply from a search edge to 40 ps before its
+*                    strobe, cycles 1-3 (the precharge and reset left behind, before the strobe)
 *   ml_str_over_mv   highest matching ML R above the supply at its strobe (cycles 1 and 3)
 *   dml_1bm_mv       ML R minus ML L at the strobe of cycle 2 (both one-bit misses)
 *   reset_left_mv    the most that ON or OP of either amplifier is still below the supply at a
@@ -250,8 +251,8 @@ while k < 4
   meas tran fl find v(flagl) at=$&tn
   meas tran mr find v(mlr) at=$&ts
   meas tran ml find v(mll) at=$&ts
-  meas tran mre max v(mlr) from=$&te to=$&ts
-  meas tran mle max v(mll) from=$&te to=$&ts
+  meas tran mre max v(mlr) from=$&te to=$&tsb
+  meas tran mle max v(mll) from=$&te to=$&tsb
   meas tran vs find v(vdda) at=$&te
   meas tran a1 find v(xr.xsa.on) at=$&tsb
   meas tran a2 find v(xr.xsa.op) at=$&tsb

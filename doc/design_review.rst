@@ -13,9 +13,11 @@ line's step barely tracks the matchline's speed; a die calibrated cold and fast 
 at 1.08 V strobes early, and a one-bit miss can be read as a match. Every row of the lock
 calibrates and searches at one corner, so none shows it.
 
-Status: still open and listed (signoff/pending, ``cal_drift``). Needed: guard codes after the SAR
-result sized for one die's worst supply and temperature drift, with the match confirmed there,
-and a bench that searches with the code held from the opposite extreme.
+Status: still open and listed (signoff/pending, ``cal_drift``). tcam_ctrl now adds two guard codes
+(about 120 ps) after the SAR's earliest resolving code and confirms the match replica there, but
+they were sized for the amplifier's integration after the strobe (docs/failures.md), not for one
+die's worst supply and temperature drift, the line's range was not extended, and no bench yet
+searches with the code held from the opposite extreme.
 
 2. A failed calibration passing every row on the fallback code
 --------------------------------------------------------------

@@ -37,7 +37,47 @@ d_cosim with Icarus) sets from a full-match and a one-bit-miss replica row.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **schematic** (ngspice, the kit's sg13_lv models, hand-written
+netlists with estimated wire loads: no row is drawn or extracted yet, and the real-number model is
+not built), from the sign-off run `signoff run signoff/doltag.toml` of commit 5a6e404 on
+2026-12-25 (run by .ci/run in a fresh clone). The specification's limits are in the lock
+(signoff/doltag.limits.toml); "worst" is over the seven corners (tt; ss and ff at -40 and 125 C
+at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
+
+| row | limit | figure | met |
+|---|---|---|---|
+| function_tt: wrong flags, tt | 0 | 0 | yes |
+| function: wrong flags, every corner | 0 | 0 at all seven | yes |
+| cal_cycles | at most 40 | 14 at all seven | yes |
+| flag_delay (worst word and key) | at most 2.5 ns | 1.29 ns at ss_hot; worst 1.32 ns at ss_cold | yes |
+| margin_match, at the strobe | at least 120 mV | 310 mV worst (fs) | yes |
+| margin_miss, at the strobe | at least 120 mV | **114.9 mV at ss_hot** (199 mV or more elsewhere) | no (pending) |
+| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ss_hot and ff_hot | yes |
+| power, random keys at 200 MHz, tt | at most 1.5 mW | 0.99 mW (transistors; the logic in d_cosim draws none) | yes |
+| sa_sigma, 30 samples at tt | at most 12 mV | 8.5 mV | yes |
+| mc_margin_match, 10 samples at tt | at least 80 mV | MC_MATCH | MC_MATCH_OK |
+| mc_margin_miss, 10 samples at tt | at least 80 mV | MC_MISS | MC_MISS_OK |
+| model_agreement | within 15 % | not measured: no model | no (pending) |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | yes |
+| logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model bench, no flow | no (pending) |
+| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | STRETCH | printed only |
+| project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 75 to 180 ps) | yes |
+| project row cal_ok (CAL_ERR) | 0 | 0 at all seven | yes |
+| project rows dly_tstep_min / max | 55 / 70 ps | 55.2 ps (ss_hot) / **70.3 ps (ss_cold)** | min yes, max no (pending) |
+| project row dly_t0, ff_cold | at most 250 ps | 238 ps | yes |
+| project row dly_monotonic | 1 | 1 at all seven | yes |
+
+Context (printed, not judged): margin at the fixed mid-code 8 before calibration, match 318 to
+346 mV, miss 379 to 1,018 mV. The match margins include a bump of 60 to 90 mV that the amplifiers'
+strobe edge couples onto every matchline at the instant the margin is read. The strobe code that
+the calibration settles on is 3 at every corner: the miss replica already resolves at code 1, the
+earliest code the SAR tries, everywhere, so the search adds only its two guard codes. The delay
+line's t0 is too long for the calibration to adapt (docs/failures.md, signoff/pending: cal_range).
+
+
+### Sign-off runs and simulation cost
+
+TIMING_NOTES
 
 ## Running it
 
@@ -70,5 +110,5 @@ figure, and every part not yet built.
 | benches/ | plain ngspice decks; stim.py writes their stimulus and expected flags; macro_post.py measures |
 | sizing/ | gm/ID and delay-table sweeps and their tables |
 | signoff/ | the locked specification, the configuration doltag.toml, pending |
-| docs/ | failures.md (design failures), review.md (DR1 to DR8); doc/design_review.rst (second review) |
+| docs/ | datasheet.md, failures.md (design failures), review.md (DR1 to DR8), plot_macro.py and its PNG plots; doc/design_review.rst (second review's cases) |
 | tests/ | the project's own tests (pytest), cases and planted faults |

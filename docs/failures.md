@@ -25,7 +25,30 @@ command that showed it.
   ever rise again (an expected 0 to 1 with the ML 370 mV above VREF stays at 0), while falls and
   the miss replica's rises work; (2) the real rows' MLs start each search 60 to 80 mV above VDD
   and the miss replica's only 14 mV, so at the strobe a real one-bit miss lies 130 mV above the
-  replica's ML and the replica calibrates early. Causes not yet found.
+  replica's ML and the replica calibrates early. Cause of both, found afterwards on a short deck
+  (benches/row_seq.sp: two rows against VREF and VREF_LO with the macro's loads and sequence) and by
+  replaying the macro's own waveforms into spice/sa.sp: the amplifier does not finish its reset.
+  The output that decided low must pull about 80 fF back up (the pair's undriven drains, the tail
+  and the channel charge of an input and a latch device) through a 0.3 um reset PMOS, about
+  0.6 V/ns at ss_hot; with SAE low for only 1.5 ns at 333 MHz, the next strobe finds that output
+  0.1 to 0.4 V low, more than the input, so the amplifier repeats its last decision (at tt the
+  leftover is 33 mV). The slow reset also pushes charge into the ML through the input gate after
+  PRE_N rises, by an amount that depends on the last decision and the clock period, so rows and
+  the replica differ. Fix, shown on the short deck only and not yet in spice/sa.sp (the sign-off
+  run of this design was already under way): reset PMOS XMRON and XMROP 1.5 um; on row_seq at
+  ss_hot and 3 ns, wrong flags 4 to 0, leftover on ON/OP at the strobe 299 to 4.5 mV, ML above the
+  supply 96 to 21 mV, row minus replica (both one-bit misses) 19.7 to 2.7 mV; tt and ff_cold
+  0 wrong. It moves the systematic offset by +2.3 mV at tt and +4.1 mV at ss_hot (sa_offset,
+  nominal); its offset sigma over 30 samples has not been run.
+- **The sa_offset bench missed that memory**: its memory test gives SAE 3 ns low, twice what the
+  macro gives at 333 MHz. Fix (to do): a trial strobe 1.5 ns after the previous one.
+- **The calibration does not adapt: it settles on code 1 at every corner** (open). Sign-off run
+  of commit 5a6e404, all seven corners: the SAR's trials at 8, 4, 2 and 1 all read miss on the
+  replica, so CODE = 1 + 2 guard codes = 3 everywhere. Cause: the delay line's code-0 delay
+  (232 to 377 ps) and the strobe buffer already place the strobe after the miss replica resolves,
+  at every corner; the line's range sits too late for the matchline it times. Fix (to do): a
+  shorter t0 or a later DLI, so that the threshold code lies inside the range at every corner
+  (near code 6 at tt), then the guard codes re-sized.
 - **The macro decks fed the delay line 20 uA where it is designed for 10 uA** (a bench default
   left from the plan's first guess): the steps halved. Found by reading the decks against the
   block's header before the sign-off run. Fix: ibias = 10e-6 in the macro and mismatch decks;
@@ -61,6 +84,7 @@ command that showed it.
 - **Row bench: the reference had not settled** (1 kOhm into 2 pF, ramped with the supply): the
   offset read 76 mV off. Fix: the reference source is on from t = 0.
 - **Bench: a FLAG of -5e-5 V tripped the failed-measurement check.** Fix: compare against -0.5.
+- **row_seq's expected-flag vector was wrong**: `vector(4)` is 0..3, not zeros. Fix: `0 * vector(4)`.
 - **Bench: the resolve loop counter was not reset** after a new loop, so the resolve figures
   printed their initial values. Fixed.
 

@@ -1,0 +1,62 @@
+# Doltag datasheet
+
+16-word by 16-bit ternary CAM macro, IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C.
+Every figure names its source: **schematic** (ngspice on the hand-written netlists with the kit's
+models, estimated wire loads, no layout), **extraction** (none yet: the row is not drawn) or
+**model** (none yet: the real-number model is not built). The performance table is filled from
+the sign-off run named under it.
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | clock; the rising edge is the search edge; inputs are registered on the falling edge |
+| RST_N | in | reset, active low, asynchronous assert; its release starts the calibration |
+| SE | in | search this cycle (registered at the falling edge before the cycle) |
+| WE | in | write this cycle (registered likewise; a cycle with SE and WE writes) |
+| KEY[15:0] | in | search key |
+| KMASK[15:0] | in | 1 = key bit masked (matches anything) |
+| WD[15:0] | in | write data |
+| WX[15:0] | in | 1 = stored bit is don't-care |
+| WADDR[3:0] | in | written word |
+| MATCH[15:0] | out | 1 = word matches; valid within the flag delay of a search edge, held through write and idle cycles until the next search's strobe |
+| CAL_DONE | out | calibration finished (also after a failure) |
+| CAL_ERR | out | calibration failed; the strobe code is then 15, the latest |
+| VREF | in (analog) | matchline reference of the word rows: VDD setting - 0.25 V, from a low-impedance bench source; 32 pF MIM on chip |
+| VREF_HI | in (analog) | match replica's reference: VREF + 0.145 V; 2 pF MIM on chip |
+| VREF_LO | in (analog) | one-bit-miss replica's reference: VREF - 0.2 V; 2 pF MIM on chip |
+| IBIAS | in (analog) | delay-line bias, 10 uA into the macro |
+| VPWR, VSS | supply | 1.08 to 1.32 V; 20 pF MIM decoupling on chip |
+
+## Operation
+
+- **Search** (SE registered at the CLK fall): at the rising edge the phase generator ends the
+  precharge (PRE_N rises), then gates the key onto the search lines (SEN = CLK and PRE_N, by logic,
+  never overlapping the precharge); a stored bit that differs from an unmasked key bit opens a
+  two-transistor stack and discharges its matchline. The strobe SAE leaves the delay line at
+  t0 + CODE x tstep after the edge and reaches the 16 row amplifiers and the two replica
+  amplifiers through one sg13g2_buf_8. Each StrongARM compares its matchline with its reference
+  and its output latch sets MATCH (1 = match).
+- **Write** (WE registered at the CLK fall): WEN is a self-timed pulse from the rising edge; the
+  addressed word line and the bit lines are driven only while it is high, and the bit lines return
+  high when it ends. No strobe fires in a write or idle cycle, so the flags hold.
+- **Calibration**, after RST_N rises: the logic writes row 16 with KCAL = 0xA5C3 and row 17 with
+  KCAL but bit 0 (the cell farthest from the amplifier) inverted, then searches KCAL: four SAR
+  trials, two cycles each, find the earliest code at which the one-bit-miss replica (against
+  VREF_LO) reads miss; the code is then raised by two guard codes, and a confirming search at that
+  code needs the match replica (against VREF_HI) to read match and the miss replica miss. A miss
+  replica still reading match there raises the code by one and confirms again (at most twice).
+  CAL_DONE rises 15 falling edges after RST_N rises (at most 19 with retries; limit 40). Any
+  failure sets CAL_ERR and CODE = 15.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Not characterised yet
+
+The drawn and extracted row, the real-number model and its agreement with the transistors, the
+logic's flow (timing, routing and its power, which the transistor power figure above does not
+include: the logic runs in Icarus through d_cosim and draws no current in ngspice), drift after
+calibration (second review, case 1), and the noise of the clocked amplifier (ngspice's devices are
+silent in a transient; no .noise estimate has been made). signoff/pending lists each.
