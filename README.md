@@ -40,7 +40,8 @@ d_cosim with Icarus) sets from a full-match and a one-bit-miss replica row.
 Every figure below is from the **schematic** (ngspice, the kit's sg13_lv models, hand-written
 netlists with estimated wire loads: no row is drawn or extracted yet, and the real-number model is
 not built), from the sign-off run `signoff run signoff/doltag.toml` of commit 5a6e404 on
-2026-12-25 (run by .ci/run in a fresh clone). The specification's limits are in the lock
+2026-12-25 (run by .ci/run in a fresh clone; the commits after it change documents and the pending
+list only). The specification's limits are in the lock
 (signoff/doltag.limits.toml); "worst" is over the seven corners (tt; ss and ff at -40 and 125 C
 at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
 
@@ -55,12 +56,12 @@ at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
 | droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ss_hot and ff_hot | yes |
 | power, random keys at 200 MHz, tt | at most 1.5 mW | 0.99 mW (transistors; the logic in d_cosim draws none) | yes |
 | sa_sigma, 30 samples at tt | at most 12 mV | 8.5 mV | yes |
-| mc_margin_match, 10 samples at tt | at least 80 mV | MC_MATCH | MC_MATCH_OK |
-| mc_margin_miss, 10 samples at tt | at least 80 mV | MC_MISS | MC_MISS_OK |
+| mc_margin_match, 10 samples at tt | at least 80 mV | 333.9 mV worst (333.9 to 336.9) | yes |
+| mc_margin_miss, 10 samples at tt | at least 80 mV | 376.0 mV worst (376.0 to 414.3) | yes |
 | model_agreement | within 15 % | not measured: no model | no (pending) |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | yes |
 | logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model bench, no flow | no (pending) |
-| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | STRETCH | printed only |
+| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | 18 (the amplifier's reset does not finish in 1.5 ns: docs/failures.md) | printed only |
 | project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 75 to 180 ps) | yes |
 | project row cal_ok (CAL_ERR) | 0 | 0 at all seven | yes |
 | project rows dly_tstep_min / max | 55 / 70 ps | 55.2 ps (ss_hot) / **70.3 ps (ss_cold)** | min yes, max no (pending) |
@@ -75,9 +76,26 @@ earliest code the SAR tries, everywhere, so the search adds only its two guard c
 line's t0 is too long for the calibration to adapt (docs/failures.md, signoff/pending: cal_range).
 
 
+Three search cycles of the macro at tt and at ss_hot, 200 MHz (schematic, the same sign-off run;
+made by docs/plot_macro.py):
+
+![macro at tt](docs/macro_tt.png)
+![macro at ss_hot](docs/macro_ss_hot.png)
+
 ### Sign-off runs and simulation cost
 
-TIMING_NOTES
+One macro run (69 cycles: power-up and reset 3, calibration allowance 16, writes 16, searches 32,
+flag hold 2; 8 more droop searches at ss_hot and ff_hot) on one ngspice thread took 44 minutes at
+tt and 46 minutes at ss_hot in the sign-off run of commit 5a6e404, with eight such runs and the
+other benches sharing eight cores (about 6,300 PSP transistors, 40 to 65 ms a Newton iteration
+here, about 38 s a cycle). The macro and mismatch decks run at reltol 2e-3 and with KLU, and the
+sign-off runs every deck with KLU; trapezoidal integration. CI's wall time for that run (.ci/run
+in a fresh clone, whole): 4,881 s (81 minutes), against the plan's target of 45 and its bound of 90; the mismatch samples and the 333 MHz run follow the seven corner runs. The benches' `minutes` in signoff/doltag.toml are set from
+these runs with room: 110 for the macro deck, 60 for the mismatch deck, 10 for the block decks.
+
+Feedback and start-up: the design has no linear feedback amplifier (the StrongARM latch and the
+keeper regenerate by design) and no self-biased block (the delay line mirrors the bench's IBIAS),
+so no stability or start-up check applies.
 
 ## Running it
 

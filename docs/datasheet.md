@@ -51,7 +51,27 @@ the sign-off run named under it.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Schematic, macro deck (benches/macro.sp), sign-off run of commit 5a6e404 (2026-12-25). Margins are
+read at the strobe (SAE at 50 % at the amplifiers) on every written word; the specification asks
+for 120 mV each way, the flag delay at most 2.5 ns, power at most 1.5 mW at tt.
+
+| corner | wrong flags | cal cycles | flag delay (ns) | margin match (mV) | margin miss (mV) | droop wrong flags | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 14 | 0.95 | 331 | 388.5 | not run (droop 0) | 0.99 |
+| ss_cold | 0 | 14 | 1.32 | 328 | 199.4 | not run (droop 0) | 0.75 |
+| ss_hot | 0 | 14 | 1.29 | 326 | 114.9 | 0 | 0.79 |
+| ff_cold | 0 | 14 | 0.77 | 334 | 660.7 | not run (droop 0) | 1.24 |
+| ff_hot | 0 | 14 | 0.81 | 312 | 521.9 | 0 | 1.35 |
+| sf | 0 | 14 | 0.92 | 328 | 258.5 | not run (droop 0) | 1.02 |
+| fs | 0 | 14 | 1.02 | 310 | 380.3 | not run (droop 0) | 1.04 |
+
+Other figures of the same run: sense-amplifier offset sigma 8.5 mV over 30 fixed-seed samples at
+tt (limit 12); calibrated margins over 10 fixed-seed mismatch samples at tt (mismatch deck) 333.9 mV (match) and 376.0 mV (miss) at worst, each sample with 0 wrong flags and CAL_ERR 0;
+delay-line step 55.2 to 70.3 ps over the seven corners, t0 238 ps at ff_cold, monotonic
+everywhere; the logic's outputs all known after reset in Icarus. Power is the transistors' alone:
+tcam_ctrl runs in Icarus through d_cosim and draws no current in ngspice; the flow's power report
+for it is not built yet.
+
 
 ## Not characterised yet
 

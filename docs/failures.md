@@ -39,7 +39,10 @@ command that showed it.
   ss_hot and 3 ns, wrong flags 4 to 0, leftover on ON/OP at the strobe 299 to 4.5 mV, ML above the
   supply 96 to 21 mV, row minus replica (both one-bit misses) 19.7 to 2.7 mV; tt and ff_cold
   0 wrong. It moves the systematic offset by +2.3 mV at tt and +4.1 mV at ss_hot (sa_offset,
-  nominal); its offset sigma over 30 samples has not been run.
+  nominal); its offset sigma over 30 samples has not been run. With the guard codes and the
+  delay line at 10 uA, but still the 0.3 um reset, the sign-off run of commit 5a6e404 reads 0
+  wrong flags at 200 MHz at every corner, a miss margin of 114.9 mV at ss_hot, and 18 wrong flags
+  at 333 MHz at ss_hot (the stretch row).
 - **The sa_offset bench missed that memory**: its memory test gives SAE 3 ns low, twice what the
   macro gives at 333 MHz. Fix (to do): a trial strobe 1.5 ns after the previous one.
 - **The calibration does not adapt: it settles on code 1 at every corner** (open). Sign-off run
