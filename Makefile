@@ -33,7 +33,8 @@ pytest:
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The main job: the whole macro at the typical corner (about 15 minutes on one core).
+# The main job: the whole macro at the typical corner, at 200 MHz and (the stretch row's point) 333 MHz:
+# two ngspice runs of about 45 minutes each.
 macro: rtl
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 

@@ -33,23 +33,23 @@ XI1  EB1 C1 VDD VSS dly_inv wn=0.3u wp=0.45u               ; two units
 XI2  EB2 C2 VDD VSS dly_inv wn=0.5u wp=0.75u               ; four units
 XI3  EB3 C3 VDD VSS dly_inv wn=0.5u wp=0.75u               ; eight units (0.15u gates each); static by the DLI edge, so no speed is needed
 * --- unit capacitors (delay_unit.csv rows unit_*)
-XU0  RMP C0 EB0 VDD VSS dly_unit
-XU1  RMP C1 EB1 VDD VSS dly_unit
-XU2  RMP C1 EB1 VDD VSS dly_unit
-XU3  RMP C2 EB2 VDD VSS dly_unit
-XU4  RMP C2 EB2 VDD VSS dly_unit
-XU5  RMP C2 EB2 VDD VSS dly_unit
-XU6  RMP C2 EB2 VDD VSS dly_unit
-XU7  RMP C3 EB3 VDD VSS dly_unit
-XU8  RMP C3 EB3 VDD VSS dly_unit
-XU9  RMP C3 EB3 VDD VSS dly_unit
-XU10 RMP C3 EB3 VDD VSS dly_unit
-XU11 RMP C3 EB3 VDD VSS dly_unit
-XU12 RMP C3 EB3 VDD VSS dly_unit
-XU13 RMP C3 EB3 VDD VSS dly_unit
-XU14 RMP C3 EB3 VDD VSS dly_unit
+XU0  RMP C0 EB0 VDD VSS dly_unit                                ; unit of code bit C0 (1 unit)
+XU1  RMP C1 EB1 VDD VSS dly_unit                                ; unit of code bit C1 (2 units)
+XU2  RMP C1 EB1 VDD VSS dly_unit                                ; unit of code bit C1 (2 units)
+XU3  RMP C2 EB2 VDD VSS dly_unit                                ; unit of code bit C2 (4 units)
+XU4  RMP C2 EB2 VDD VSS dly_unit                                ; unit of code bit C2 (4 units)
+XU5  RMP C2 EB2 VDD VSS dly_unit                                ; unit of code bit C2 (4 units)
+XU6  RMP C2 EB2 VDD VSS dly_unit                                ; unit of code bit C2 (4 units)
+XU7  RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU8  RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU9  RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU10 RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU11 RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU12 RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU13 RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
+XU14 RMP C3 EB3 VDD VSS dly_unit                                ; unit of code bit C3 (8 units)
 * --- detector (delay_det.csv rows det_*)
-XD   RMP SAE VDD VSS dly_det
+XD   RMP SAE VDD VSS dly_det                                    ; detector: trips the strobe when RMP falls through its threshold (delay_det.csv)
 .ends dly_line
 
 * bias mirror: the bench's current into a diode, copied 11:1 into the ramp source S.
@@ -80,6 +80,6 @@ XMBS B ENB RMP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1       ; disable short, low 
 
 * plain CMOS inverter used inside the block
 .subckt dly_inv Y A VDD VSS wn=0.5u wp=0.75u
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1                ; pull-down, width set by the instance (wn)
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1                ; pull-up, width set by the instance (wp)
 .ends dly_inv

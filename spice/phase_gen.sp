@@ -31,6 +31,6 @@ XDA  DLI  CLK SRCH VDD VSS sg13g2_and2_2                 ; drives the delay line
 * --- WEN: a pulse of one sg13g2_dlygate4sd3_1 delay and an inverter from the rising edge
 XW1  W2   CLK VDD VSS sg13g2_dlygate4sd3_1               ; one delay cell: two made WEN end 1.44 ns after the edge at ss_hot (over 1.2)
 XW3  WDN  W2  VDD VSS sg13g2_inv_1                       ; !CLKd
-XWA  WA   CLK WR WDN VDD VSS sg13g2_and3_2
+XWA  WA   CLK WR WDN VDD VSS sg13g2_and3_2                      ; CLK and WR and !CLKd: the WEN pulse; and3_2 drives the buf_8 alone
 XWB  WEN  WA  VDD VSS sg13g2_buf_8                       ; 18 wl_drv and 16 bl_drv inputs (4 NANDs each), ~110 fF
 .ends phase_gen

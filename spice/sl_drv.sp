@@ -12,10 +12,10 @@ XMPA2 NA SLI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   ; NAND2 pull-up
 XMNO1 SL NA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    ; output pull-down: discharges ~31 fF, FO ~4 (delay_fo4.csv fo4_*)
 XMPO1 SL NA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2      ; output pull-up: the search edge; 2x NMOS for mobility
 * --- SLB path (same sizes)
-XMNB1 NB SEN XB VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMNB2 XB SLBI VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMPB1 NB SEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPB2 NB SLBI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNO2 SLB NB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMPO2 SLB NB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XMNB1 NB SEN XB VSS sg13_lv_nmos w=0.8u l=0.13u ng=1            ; NAND2 series pair, as XMNA1: SLB matches SL in delay
+XMNB2 XB SLBI VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1          ; NAND2 series pair, as XMNA2
+XMPB1 NB SEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1           ; NAND2 pull-up, as XMPA1
+XMPB2 NB SLBI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1          ; NAND2 pull-up, as XMPA2
+XMNO2 SLB NB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1           ; output pull-down, as XMNO1 (same load, 18 gates and the wire)
+XMPO2 SLB NB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; output pull-up, as XMPO1
 .ends sl_drv

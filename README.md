@@ -102,7 +102,8 @@ so no stability or start-up check applies.
 On a fresh machine of this project's kind (ngspice with d_cosim, Icarus, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`):
 
-    make macro     # the main job: the whole macro at the typical corner (one core)
+    make macro     # the main job: the whole macro at the typical corner (two ngspice runs,
+                   # 200 and 333 MHz, about 45 minutes)
     make test      # what CI runs: generated-file check, the project's tests, the logic's
                    # Icarus benches, then `signoff run` on every configuration in signoff/
 
