@@ -40,8 +40,8 @@ d_cosim with Icarus) sets from a full-match and a one-bit-miss replica row.
 Every figure below is from the **schematic** (ngspice, the kit's sg13_lv models, hand-written
 netlists with estimated wire loads: no row is drawn or extracted yet, and the real-number model is
 not built), from the sign-off run `signoff run signoff/doltag.toml` of commit 5a6e404 on
-2026-12-25 (run by .ci/run in a fresh clone; the commits after it change documents and the pending
-list only). The specification's limits are in the lock
+2026-12-25 (run by .ci/run in a fresh clone; the commits after it change documents, the pending
+list and device comments only). The specification's limits are in the lock
 (signoff/doltag.limits.toml); "worst" is over the seven corners (tt; ss and ff at -40 and 125 C
 at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
 

@@ -65,6 +65,11 @@ for 120 mV each way, the flag delay at most 2.5 ns, power at most 1.5 mW at tt.
 | sf | 0 | 14 | 0.92 | 328 | 258.5 | not run (droop 0) | 1.02 |
 | fs | 0 | 14 | 1.02 | 310 | 380.3 | not run (droop 0) | 1.04 |
 
+Unmet: the miss margin at ss_hot (114.9 mV against 120), and, at 333 MHz (the stretch point, ss_hot
+only), 18 wrong flags: the amplifier's reset does not finish within the 1.5 ns low phase
+(docs/failures.md). The calibration settles on code 3 (its earliest code, 1, plus two guard codes)
+at every corner.
+
 Other figures of the same run: sense-amplifier offset sigma 8.5 mV over 30 fixed-seed samples at
 tt (limit 12); calibrated margins over 10 fixed-seed mismatch samples at tt (mismatch deck) 333.9 mV (match) and 376.0 mV (miss) at worst, each sample with 0 wrong flags and CAL_ERR 0;
 delay-line step 55.2 to 70.3 ps over the seven corners, t0 238 ps at ff_cold, monotonic
@@ -79,4 +84,5 @@ The drawn and extracted row, the real-number model and its agreement with the tr
 logic's flow (timing, routing and its power, which the transistor power figure above does not
 include: the logic runs in Icarus through d_cosim and draws no current in ngspice), drift after
 calibration (second review, case 1), and the noise of the clocked amplifier (ngspice's devices are
-silent in a transient; no .noise estimate has been made). signoff/pending lists each.
+silent in a transient; no .noise estimate has been made). signoff/pending lists all but the noise
+estimate, which no row of the specification asks for.
