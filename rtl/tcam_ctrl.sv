@@ -76,10 +76,11 @@ module tcam_ctrl (
     // Guard codes added to the SAR's earliest resolving code before the confirmation. The
     // StrongARM integrates for a while after its strobe, and the compensation of its kick bumps
     // the matchline at the strobe itself, so the miss replica resolves at a code where a real
-    // one-bit miss is still close to VREF at the strobe instant (macro deck at tt, 333 MHz: code
-    // 1, the worst one-bit miss 7 mV below VREF at the strobe, flags still right). Two steps
-    // (about 120 ps, 120 to 220 mV of a one-bit-miss matchline over the corners) buy the
-    // specification's margin at the strobe, and some room for drift after power-up.
+    // one-bit miss is still close to VREF at the strobe instant (schematic macro deck at tt,
+    // 333 MHz, delay line then at 20 uA: code 1, the worst one-bit miss 7 mV below VREF at the
+    // strobe, flags still right). Two steps (about 120 ps at the designed 10 uA) gave miss margins
+    // of 199 mV or more at six corners but 114.9 mV at ss_hot (sign-off run of commit 5a6e404,
+    // against 120): not yet sized for the specification there, nor for drift after power-up.
     localparam logic [4:0]  GUARD     = 5'd2;
 
     typedef enum logic [2:0] {
