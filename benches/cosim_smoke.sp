@@ -42,7 +42,7 @@ RMS ms_s MISS_R 1k
 
 XCTRL CLK RST_N SE LO LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI HI LO LO LO LO LO LO LO LO LO
 + LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
-+ LO LO LO LO LO LO LO LO LO LO LO LO MATCH_R MISS_R SLI15 SLI14 SLI13 SLI12 SLI11 SLI10 SLI9
++ LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO MATCH_R MISS_R SLI15 SLI14 SLI13 SLI12 SLI11 SLI10 SLI9
 + SLI8 SLI7 SLI6 SLI5 SLI4 SLI3 SLI2 SLI1 SLI0 SLBI15 SLBI14 SLBI13 SLBI12 SLBI11 SLBI10 SLBI9
 + SLBI8 SLBI7 SLBI6 SLBI5 SLBI4 SLBI3 SLBI2 SLBI1 SLBI0 DA15 DA14 DA13 DA12 DA11 DA10 DA9 DA8
 + DA7 DA6 DA5 DA4 DA3 DA2 DA1 DA0 DB15 DB14 DB13 DB12 DB11 DB10 DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2

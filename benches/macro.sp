@@ -7,7 +7,49 @@ Doltag macro: power-up, calibration, 16 writes, 32 searches, flag hold, droop se
 * Figures (benches/macro_post.py macro, from the waveforms): wrong_flags, cal_cycles, cal_err,
 * flag_delay_ns, margin_match_mv, margin_miss_mv, droop_wrong_flags, power_mw,
 * mid_margin_match_mv, mid_margin_miss_mv, phase_overlap_ps, phase_gap_ps.
-.param tclk=5e-9 droop=0 ibias=10e-6
+.param tclk=5e-9 droop=0 ibias=10e-6 ovr_en=0 ovr_code=0 ref_shift=0
 .include $ROOT/benches/macro_stim.inc
 .include $ROOT/benches/rig.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi) v(vref_lo)
++ v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8)
++ v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xdut.match_r)
++ v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
++ v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
++ v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
++ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17) v(xdut.wl0) v(xdut.wl1) v(xdut.xarr.xrow0.xc0.a)
++ v(xdut.xarr.xrow0.xc1.a) v(xdut.xarr.xrow0.xc2.a) v(xdut.xarr.xrow0.xc3.a)
++ v(xdut.xarr.xrow0.xc4.a) v(xdut.xarr.xrow0.xc5.a) v(xdut.xarr.xrow0.xc6.a)
++ v(xdut.xarr.xrow0.xc7.a) v(xdut.xarr.xrow0.xc8.a) v(xdut.xarr.xrow0.xc9.a)
++ v(xdut.xarr.xrow0.xc10.a) v(xdut.xarr.xrow0.xc11.a) v(xdut.xarr.xrow0.xc12.a)
++ v(xdut.xarr.xrow0.xc13.a) v(xdut.xarr.xrow0.xc14.a) v(xdut.xarr.xrow0.xc15.a)
++ v(xdut.xarr.xrow1.xc0.a) v(xdut.xarr.xrow1.xc1.a) v(xdut.xarr.xrow1.xc2.a)
++ v(xdut.xarr.xrow1.xc3.a) v(xdut.xarr.xrow1.xc4.a) v(xdut.xarr.xrow1.xc5.a)
++ v(xdut.xarr.xrow1.xc6.a) v(xdut.xarr.xrow1.xc7.a) v(xdut.xarr.xrow1.xc8.a)
++ v(xdut.xarr.xrow1.xc9.a) v(xdut.xarr.xrow1.xc10.a) v(xdut.xarr.xrow1.xc11.a)
++ v(xdut.xarr.xrow1.xc12.a) v(xdut.xarr.xrow1.xc13.a) v(xdut.xarr.xrow1.xc14.a)
++ v(xdut.xarr.xrow1.xc15.a)
+tran 50p $&tstop
+wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi)
++ v(vref_lo) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
++ v(xdut.match_r) v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen) v(xdut.c0) v(xdut.c1)
++ v(xdut.c2) v(xdut.c3) v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5)
++ v(xdut.ml6) v(xdut.ml7) v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12)
++ v(xdut.ml13) v(xdut.ml14) v(xdut.ml15) v(xdut.ml16) v(xdut.ml17) v(xdut.wl0) v(xdut.wl1)
++ v(xdut.xarr.xrow0.xc0.a) v(xdut.xarr.xrow0.xc1.a) v(xdut.xarr.xrow0.xc2.a)
++ v(xdut.xarr.xrow0.xc3.a) v(xdut.xarr.xrow0.xc4.a) v(xdut.xarr.xrow0.xc5.a)
++ v(xdut.xarr.xrow0.xc6.a) v(xdut.xarr.xrow0.xc7.a) v(xdut.xarr.xrow0.xc8.a)
++ v(xdut.xarr.xrow0.xc9.a) v(xdut.xarr.xrow0.xc10.a) v(xdut.xarr.xrow0.xc11.a)
++ v(xdut.xarr.xrow0.xc12.a) v(xdut.xarr.xrow0.xc13.a) v(xdut.xarr.xrow0.xc14.a)
++ v(xdut.xarr.xrow0.xc15.a) v(xdut.xarr.xrow1.xc0.a) v(xdut.xarr.xrow1.xc1.a)
++ v(xdut.xarr.xrow1.xc2.a) v(xdut.xarr.xrow1.xc3.a) v(xdut.xarr.xrow1.xc4.a)
++ v(xdut.xarr.xrow1.xc5.a) v(xdut.xarr.xrow1.xc6.a) v(xdut.xarr.xrow1.xc7.a)
++ v(xdut.xarr.xrow1.xc8.a) v(xdut.xarr.xrow1.xc9.a) v(xdut.xarr.xrow1.xc10.a)
++ v(xdut.xarr.xrow1.xc11.a) v(xdut.xarr.xrow1.xc12.a) v(xdut.xarr.xrow1.xc13.a)
++ v(xdut.xarr.xrow1.xc14.a) v(xdut.xarr.xrow1.xc15.a)
+.endc
 .end

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the macro and mismatch decks, from the waveforms that the deck wrote.
 
-Usage: python3 benches/macro_post.py DECK [WAVEFILE]
+Usage: python3 benches/macro_post.py DECK [WAVEFILE] [--corner NAME]
 DECK is 'macro' or 'mismatch' (it picks benches/DECK_schedule.json, written by benches/stim.py);
-WAVEFILE defaults to $SIGNOFF_DIR/wave.txt. Prints "name = number" lines; exits non-zero
-(and prints nothing that could pass) when a file, a column or a clock edge is missing or garbled.
+WAVEFILE defaults to $SIGNOFF_DIR/wave.txt and the corner to $SIGNOFF_CORNER. Prints
+"name = number" lines; exits non-zero (and prints nothing that could pass) when a file, a column,
+a corner or a clock edge is missing or garbled.
 
 Definitions (threshold: half the bench supply setting, read from the settled ramp):
 - cycle n starts at the n-th rising CLK edge at the macro pin (n = 0, 1, ...);
@@ -12,15 +13,26 @@ Definitions (threshold: half the bench supply setting, read from the settled ram
   differs from the schedule's expectation there, on any search cycle, and on the write and idle
   cycles after a search that must hold it. A set CAL_ERR after calibration counts as one wrong
   flag: the replicas' confirmation failed;
-- the strobe of a search cycle is the first rising crossing of SAE (at the amplifiers) after its
-  edge; the margins are ML minus VREF (a matching word) and VREF minus ML (a missing word), both
-  at that instant, on every written word row, the worst over the user searches;
+- the sampling instant of a search cycle is the first rising crossing of SAE (at the amplifiers)
+  through the threshold of the amplifier's tail NMOS (vt_cc at L = 0.13 um for the corner, from
+  sizing/tables/gmid_corners.csv) after its edge: the amplifier starts to sample there, before
+  any kick of its own. The margins are ML minus VREF (a matching word) and VREF minus ML (a
+  missing word), both at that instant, on every written word row, the worst over the user
+  searches;
+- kick: the largest move of a matching word's ML away from its value at the sampling instant,
+  while SAE stays above that threshold, over the user searches;
 - flag delay: from the edge to the last crossing of each MATCH pin that moves in that search cycle,
   the worst over the user searches;
 - cal_cycles: rising CLK edges after RST_N rises, up to and including the one after which
   CAL_DONE rises (999 stands for never);
-- mid-code margins: the replica MLs at the first strobe after reset release (the first SAR trial,
-  code 8), against VREF;
+- mid-code margins: the replica MLs at the first sampling instant after reset release (the first
+  SAR trial, code 8), against VREF;
+- cal_first: the earliest code of the four SAR trials (the first four strobes after reset
+  release) whose strobe left MISS_R reading miss at the next rising edge, 16 where none did;
+  cal_code: CODE (C3..C0) just after CAL_DONE rises;
+- write margin (macro deck): for each write of rows 0 and 1, the word line's high time at half
+  the supply less the longest time from its rise to a cell's true node A crossing half the
+  supply towards its written value, over the cells that flip; the smallest over those writes;
 - power: the bench supply's average power over the random-key cycles;
 - phase_overlap_ps: the longest time in one cycle with PRE_N low while SEN is high (0 when they
   never overlap); phase_gap_ps: the smallest gap between them.
@@ -36,6 +48,11 @@ _trapz = getattr(np, "trapezoid", None) or np.trapz
 
 FLAG_READ_NS = 2.5
 NEVER = 999
+NO_CODE = 16
+SAR_TRIALS = 4
+WRITE_MARGIN_ROWS = (0, 1)
+GMID_TABLE = Path(__file__).resolve().parents[1] / "sizing" / "tables" / "gmid_corners.csv"
+TAIL_L_UM = 0.13
 
 
 class PostError(Exception):
@@ -96,7 +113,86 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def analyse(table, schedule):
+def tail_threshold(corner, table_path=GMID_TABLE):
+    """The amplifier tail NMOS's constant-current threshold (V) at a corner of the gm/ID table."""
+    try:
+        lines = Path(table_path).read_text().splitlines()
+    except OSError as e:
+        raise PostError(f"no gm/ID table: {e}")
+    rows = [l.split(",") for l in lines if l and not l.startswith("#")]
+    if not rows or rows[0][:2] != ["device", "corner"]:
+        raise PostError(f"{table_path}: no header line")
+    head = rows[0]
+    for r in rows[1:]:
+        rec = dict(zip(head, r))
+        if (rec.get("device") == "nmos" and rec.get("corner") == corner
+                and abs(float(rec["l_um"]) - TAIL_L_UM) < 1e-6):
+            return float(rec["vt_cc_mv"]) * 1e-3
+    raise PostError(f"no tail threshold for corner {corner!r} in {table_path}")
+
+
+def code_at(table, t, when, vth):
+    """CODE as C3..C0 read at a time."""
+    return sum((1 << b) * int(at(t, col(table, f"v(xdut.c{b})"), when) > vth) for b in range(4))
+
+
+def calibration_codes(table, t, t_rel, t_done, edges, vth, strobe_level):
+    """cal_first and cal_code from the SAR's trial strobes (see the module's definitions)."""
+    sae = col(table, "v(xdut.sae)")
+    miss_r = col(table, "v(xdut.miss_r)")
+    strobes = crossings(t, sae, strobe_level, True)
+    strobes = strobes[(strobes > t_rel) & (strobes < t_done)]
+    if len(strobes) < SAR_TRIALS:
+        raise PostError(f"{len(strobes)} strobes in the calibration, fewer than the SAR's {SAR_TRIALS} trials")
+    first = NO_CODE
+    for ts in strobes[:SAR_TRIALS]:
+        nxt = edges[edges > ts]
+        if not len(nxt):
+            raise PostError("no clock edge after a calibration strobe")
+        code = code_at(table, t, ts, vth)
+        if at(t, miss_r, nxt[0] - 20e-12) < vth:
+            first = min(first, code)
+    return first
+
+
+def write_margin(table, t, schedule, edges, vth):
+    """Smallest word-line high time less the slowest flipping cell, over the writes of rows 0, 1."""
+    worst = None
+    for c in schedule["cycles"]:
+        if c["op"] != "write" or c.get("row") not in WRITE_MARGIN_ROWS or c["tag"] != "write":
+            continue
+        r = c["row"]
+        wl = col(table, f"v(xdut.wl{r})")
+        te = edges[c["n"]]
+        tn = edges[c["n"] + 1] if c["n"] + 1 < len(edges) else t[-1]
+        up = crossings(t, wl, vth, True)
+        up = up[(up > te) & (up < tn)]
+        down = crossings(t, wl, vth, False)
+        if not len(up):
+            raise PostError(f"cycle {c['n']}: word line {r} never rose in its write")
+        down = down[down > up[0]]
+        if not len(down):
+            raise PostError(f"cycle {c['n']}: word line {r} never fell after its write")
+        high = down[0] - up[0]
+        slowest = None
+        for b in range(16):
+            a = col(table, f"v(xdut.xarr.xrow{r}.xc{b}.a)")
+            want = bool((c["wd"] >> b) & 1) and not (c["wx"] >> b) & 1
+            xs = crossings(t, a, vth, want)
+            xs = xs[(xs > up[0]) & (xs < tn)]
+            if len(xs):
+                flip = float(xs[0]) - up[0]
+                slowest = flip if slowest is None else max(slowest, flip)
+        if slowest is None:
+            continue
+        m = high - slowest
+        worst = m if worst is None else min(worst, m)
+    if worst is None:
+        raise PostError("no cell of rows 0 and 1 flipped in their writes")
+    return worst
+
+
+def analyse(table, schedule, vt_tail, need_write_margin=False, sar=True):
     t = col(table, "time")
     vsup = col(table, "v(vsup)")
     vdd_set = float(np.max(vsup[t < t[-1]]))
@@ -135,7 +231,10 @@ def analyse(table, schedule):
         fig["cal_late"] = 1      # calibration still running when the bench's first write came
 
     sae = col(table, "v(xdut.sae)")
-    sae_up = crossings(t, sae, vth, True)
+    if not 0.05 < vt_tail < vth:
+        raise PostError(f"tail threshold {vt_tail} V outside 0.05 V to half the supply")
+    sae_up = crossings(t, sae, vt_tail, True)
+    sae_down = crossings(t, sae, vt_tail, False)
     vref = col(table, "v(vref)")
     flags = [col(table, f"v(match{i})") for i in range(16)]
     mls = [col(table, f"v(xdut.ml{i})") for i in range(18)]
@@ -144,7 +243,11 @@ def analyse(table, schedule):
         s = sae_up[(sae_up > te) & (sae_up < limit)]
         return float(s[0]) if len(s) else None
 
-    # mid-code margins: the first strobe after reset release
+    if len(done) and sar:
+        fig["cal_first"] = calibration_codes(table, t, t_rel, done[0], edges, vth, vth)
+        fig["cal_code"] = code_at(table, t, done[0] + 0.2 * period, vth)
+
+    # mid-code margins: the first sampling instant after reset release
     s0 = strobe_after(t_rel, t[-1])
     if s0 is None:
         raise PostError("no strobe after reset release")
@@ -152,7 +255,7 @@ def analyse(table, schedule):
     fig["mid_margin_miss_mv"] = 1e3 * (at(t, vref, s0) - at(t, mls[17], s0))
 
     wrong = {"main": 0, "droop": 0}
-    delays, m_match, m_miss = [], [], []
+    delays, m_match, m_miss, kicks = [], [], [], []
     for c in cycles:
         if "expect" not in c:
             continue
@@ -185,6 +288,12 @@ def analyse(table, schedule):
                     delays.append(float(xs.max()) - te)
                 d = at(t, mls[i], ts) - at(t, vref, ts)
                 (m_match if e else m_miss).append(d if e else -d)
+                if e:
+                    off = sae_down[sae_down > ts]
+                    t_end = float(off[0]) if len(off) else tn
+                    sel = (t >= ts) & (t <= t_end)
+                    if np.any(sel):
+                        kicks.append(float(np.max(np.abs(mls[i][sel] - at(t, mls[i], ts)))))
     if cal_err:
         wrong["main"] += 1
     fig["wrong_flags"] = wrong["main"]
@@ -197,6 +306,10 @@ def analyse(table, schedule):
         raise PostError("the schedule has no matching or no missing word")
     fig["margin_match_mv"] = 1e3 * min(m_match)
     fig["margin_miss_mv"] = 1e3 * min(m_miss)
+    if kicks:
+        fig["kick_mv"] = 1e3 * max(kicks)
+    if need_write_margin:
+        fig["write_margin_ps"] = 1e12 * write_margin(table, t, schedule, edges, vth)
 
     # power over the random-key cycles
     rnd = [c["n"] for c in cycles if c["tag"] == "random"]
@@ -229,13 +342,25 @@ def analyse(table, schedule):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("macro", "mismatch"):
-        print("usage: macro_post.py macro|mismatch [WAVEFILE]", file=sys.stderr)
+    args = list(argv[1:])
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if "--corner" in args:
+        k = args.index("--corner")
+        if k + 1 >= len(args):
+            print("--corner needs a name", file=sys.stderr)
+            return 2
+        corner = args[k + 1]
+        del args[k:k + 2]
+    if not args or args[0] not in ("macro", "mismatch"):
+        print("usage: macro_post.py macro|mismatch [WAVEFILE] [--corner NAME]", file=sys.stderr)
         return 2
-    deck = argv[1]
+    if not corner:
+        print("no corner: SIGNOFF_CORNER is not set and --corner was not given", file=sys.stderr)
+        return 2
+    deck = args[0]
     here = Path(__file__).resolve().parent
-    if len(argv) > 2:
-        wave = Path(argv[2])
+    if len(args) > 1:
+        wave = Path(args[1])
     else:
         d = os.environ.get("SIGNOFF_DIR")
         if not d:
@@ -244,13 +369,15 @@ def main(argv):
         wave = Path(d) / "wave.txt"
     try:
         schedule = json.loads((here / f"{deck}_schedule.json").read_text())
-        fig = analyse(load_table(wave), schedule)
+        fig = analyse(load_table(wave), schedule, tail_threshold(corner),
+                      need_write_margin=(deck == "macro"))
     except (PostError, OSError, ValueError, KeyError) as e:
         print(f"macro_post: {e}", file=sys.stderr)
         return 1
     keep = None
     if deck == "mismatch":
-        keep = ("margin_match_mv", "margin_miss_mv", "wrong_flags", "cal_cycles", "cal_err")
+        keep = ("margin_match_mv", "margin_miss_mv", "wrong_flags", "cal_cycles", "cal_err",
+                "cal_first", "cal_code", "kick_mv")
     for k, v in fig.items():
         if keep and k not in keep:
             continue

@@ -1,4 +1,5 @@
-* Doltag macro bench rig, shared by the macro and mismatch decks (each adds its own stimulus).
+* Doltag macro bench rig, shared by the macro, mismatch and drift decks (each adds its own
+* stimulus and its .control block).
 * The whole macro on transistors (tcam_ctrl through d_cosim, every output through a kit buffer);
 * supply through the package's series R and L into the macro's own decoupling; CLK, the pins and
 * the references through source impedances with real edges; output pins loaded.
@@ -20,22 +21,41 @@ Lpkg vsup_l vpwr 0.5n
 Vclk clk_src 0 pulse(0 {vdd} {tclk} 50p 50p {tclk/2-50p} {tclk})
 Rclk clk_src clk 50
 Cclk clk 0 10f
-* references: bench sources that track the bench supply setting, not the drooping on-chip supply
-Vref vref_src 0 {vdd-0.25}
+* references: offsets below the bench supply setting, not below the drooping on-chip supply;
+* ref_shift (0 but in one record of the drift bench) holds them at another supply's values
+Vref vref_src 0 {vdd-0.25+ref_shift}
 Rref vref_src vref 200
-Vrefhi vrefhi_src 0 {vdd-0.25+0.145}
+Vrefhi vrefhi_src 0 {vdd-0.25+0.145+ref_shift}
 Rrefhi vrefhi_src vref_hi 200
-Vreflo vreflo_src 0 {vdd-0.25-0.2}
+Vreflo vreflo_src 0 {vdd-0.25-0.2+ref_shift}
 Rreflo vreflo_src vref_lo 200
 * delay-line bias: the bench current (10 uA, as spice/dly_line.sp is designed for), drawn from the
 * bench supply so that it counts in the supply power
 Ibias vsup ibias {ibias}
 
+* code override pins: static bench levels through the pin impedance; ovr_en and ovr_code are
+* parameters of the deck (0 but in the drift bench's second run)
+Vovr_en ovr_en_src 0 {ovr_en*vdd}
+Rovr_en ovr_en_src ovr_en 100
+Covr_en ovr_en 0 5f
+Vovr3 ovr3_src 0 {floor(ovr_code/8)*vdd}
+Rovr3 ovr3_src ovr_code3 100
+Covr3 ovr_code3 0 5f
+Vovr2 ovr2_src 0 {(floor(ovr_code/4)-2*floor(ovr_code/8))*vdd}
+Rovr2 ovr2_src ovr_code2 100
+Covr2 ovr_code2 0 5f
+Vovr1 ovr1_src 0 {(floor(ovr_code/2)-2*floor(ovr_code/4))*vdd}
+Rovr1 ovr1_src ovr_code1 100
+Covr1 ovr_code1 0 5f
+Vovr0 ovr0_src 0 {(ovr_code-2*floor(ovr_code/2))*vdd}
+Rovr0 ovr0_src ovr_code0 100
+Covr0 ovr_code0 0 5f
+
 XDUT clk rst_n se we key15 key14 key13 key12 key11 key10 key9 key8 key7 key6 key5 key4 key3 key2
 + key1 key0 kmask15 kmask14 kmask13 kmask12 kmask11 kmask10 kmask9 kmask8 kmask7 kmask6 kmask5
 + kmask4 kmask3 kmask2 kmask1 kmask0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2
 + wd1 wd0 wx15 wx14 wx13 wx12 wx11 wx10 wx9 wx8 wx7 wx6 wx5 wx4 wx3 wx2 wx1 wx0 waddr3 waddr2
-+ waddr1 waddr0 match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5
++ waddr1 waddr0 ovr_en ovr_code3 ovr_code2 ovr_code1 ovr_code0 match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5
 + match4 match3 match2 match1 match0 cal_done cal_err vref vref_hi vref_lo ibias vpwr 0 doltag
 
 * output pins: 10 fF each (pin and the user's input)
@@ -60,25 +80,3 @@ Cce cal_err 0 10f
 
 .include $ROOT/benches/macro_state.inc
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi) v(vref_lo)
-+ v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8)
-+ v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-+ v(xdut.match_r) v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen)
-+ v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
-+ v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
-+ v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
-+ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17)
-tran 50p $&tstop
-wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref)
-+ v(vref_hi) v(vref_lo) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6)
-+ v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-+ v(xdut.match_r) v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen)
-+ v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
-+ v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
-+ v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
-+ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17)
-.endc
-.end

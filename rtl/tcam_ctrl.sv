@@ -32,6 +32,10 @@
 //   is the safe side for a miss.
 //   Any failure: CAL_ERR = 1, CODE = 15 (the latest strobe) and CAL_DONE = 1.
 //   SE and WE are ignored until CAL_DONE = 1. CODE holds until the next reset.
+// Code override (a test input): OVR_EN and OVR_CODE are sampled on the first falling edge after
+// the reset releases (the write of row 16). With OVR_EN = 1 the SAR trials are skipped: the
+// replicas are written as usual, CODE = OVR_CODE, and one confirming search follows, with no
+// retry. CODE keeps OVR_CODE whatever that search reads; CAL_ERR reports a failed confirmation.
 //
 // Cycle count, in CLK falling edges from RST_N rising to CAL_DONE rising (both included):
 //    2  reset synchroniser: the internal reset releases on the second falling edge
@@ -41,6 +45,7 @@
 //    2  confirming search and its read cycle
 //    1  the decision edge, on which CAL_DONE rises
 //   15  in all. Each confirmation retry adds 2 (at most 19); r = 15 fails 2 earlier (13).
+//    7  with the override: synchroniser 2, writes 2, confirming search and read 2, decision 1.
 //   Budget: 40.
 // RST_N low resets every register asynchronously; its release is synchronised to the falling
 // edge, so the first cycle after reset is a clean write of row 16.
@@ -55,6 +60,8 @@ module tcam_ctrl (
     input  logic [15:0] WD,
     input  logic [15:0] WX,
     input  logic [3:0]  WADDR,
+    input  logic        OVR_EN,
+    input  logic [3:0]  OVR_CODE,
     input  logic        MATCH_R,
     input  logic        MISS_R,
     output logic [15:0] SLI,
@@ -124,6 +131,8 @@ module tcam_ctrl (
     logic [3:0] r, r_n;             // SAR result so far
     logic       confirm, confirm_n; // 0: SAR trials, 1: confirming searches
     logic [1:0] retry, retry_n;     // confirmation retries spent
+    logic       ovr, ovr_n;         // code override taken at reset release
+    logic [3:0] ovr_code, ovr_code_n;
     logic [3:0] code_n;
     logic       done_n, err_n;
 
@@ -144,6 +153,8 @@ module tcam_ctrl (
         r_n       = r;
         confirm_n = confirm;
         retry_n   = retry;
+        ovr_n     = ovr;
+        ovr_code_n = ovr_code;
         code_n    = CODE;
         done_n    = CAL_DONE;
         err_n     = CAL_ERR;
@@ -156,10 +167,12 @@ module tcam_ctrl (
 
         case (state)
             S_W16: begin
-                op      = OP_WRITE;
-                op_row  = 5'd16;
-                op_wd   = KCAL;
-                state_n = S_W17;
+                op         = OP_WRITE;
+                op_row     = 5'd16;
+                op_wd      = KCAL;
+                ovr_n      = OVR_EN;
+                ovr_code_n = OVR_CODE;
+                state_n    = S_W17;
             end
             S_W17: begin
                 op      = OP_WRITE;
@@ -173,6 +186,11 @@ module tcam_ctrl (
                 r_n      = 4'd0;
                 code_n   = trial(4'd0, 2'd3);
                 state_n  = S_READ;
+                if (ovr) begin
+                    code_n    = ovr_code;
+                    confirm_n = 1'b1;
+                    retry_n   = RETRY_MAX;
+                end
             end
             S_READ: begin
                 state_n = S_DEC;
@@ -202,7 +220,7 @@ module tcam_ctrl (
                     end
                 end else begin
                     if (!match_q) begin
-                        code_n  = CODE_SAFE;         // full match drooped: fail
+                        code_n  = ovr ? CODE : CODE_SAFE;   // full match drooped: fail
                         err_n   = 1'b1;
                         done_n  = 1'b1;
                         state_n = S_DONE;
@@ -213,7 +231,7 @@ module tcam_ctrl (
                             op      = OP_SEARCH;
                             state_n = S_READ;
                         end else begin
-                            code_n  = CODE_SAFE;
+                            code_n  = ovr ? CODE : CODE_SAFE;
                             err_n   = 1'b1;
                             done_n  = 1'b1;
                             state_n = S_DONE;
@@ -246,6 +264,8 @@ module tcam_ctrl (
             r        <= 4'd0;
             confirm  <= 1'b0;
             retry    <= 2'd0;
+            ovr      <= 1'b0;
+            ovr_code <= 4'd0;
             CODE     <= CODE_RST;
             CAL_DONE <= 1'b0;
             CAL_ERR  <= 1'b0;
@@ -262,6 +282,8 @@ module tcam_ctrl (
             r        <= r_n;
             confirm  <= confirm_n;
             retry    <= retry_n;
+            ovr      <= ovr_n;
+            ovr_code <= ovr_code_n;
             CODE     <= code_n;
             CAL_DONE <= done_n;
             CAL_ERR  <= err_n;

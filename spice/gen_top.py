@@ -90,7 +90,7 @@ def gen_array():
 
 def top_ports():
     return (["CLK", "RST_N", "SE", "WE"] + bus("KEY", BITS - 1) + bus("KMASK", BITS - 1) + bus("WD", BITS - 1)
-            + bus("WX", BITS - 1) + bus("WADDR", 3) + bus("MATCH", WORDS - 1)
+            + bus("WX", BITS - 1) + bus("WADDR", 3) + ["OVR_EN"] + bus("OVR_CODE", 3) + bus("MATCH", WORDS - 1)
             + ["CAL_DONE", "CAL_ERR", "VREF", "VREF_HI", "VREF_LO", "IBIAS", "VPWR", "VSS"])
 
 
@@ -102,7 +102,7 @@ def gen_top():
          "* the references and the supply.",
          ".subckt doltag " + " ".join(top_ports())]
     ctrl = (["CLK", "RST_N", "SE", "WE"] + bus("KEY", BITS - 1) + bus("KMASK", BITS - 1) + bus("WD", BITS - 1)
-            + bus("WX", BITS - 1) + bus("WADDR", 3) + ["MATCH_R", "MISS_R"]
+            + bus("WX", BITS - 1) + bus("WADDR", 3) + ["OVR_EN"] + bus("OVR_CODE", 3) + ["MATCH_R", "MISS_R"]
             + bus("SLI", BITS - 1) + bus("SLBI", BITS - 1) + bus("DA", BITS - 1) + bus("DB", BITS - 1)
             + bus("ROWSEL", ROWS - 1) + ["C3", "C2", "C1", "C0", "SRCH", "WR", "CAL_DONE", "CAL_ERR", "VPWR", "VSS"])
     L.append("* logic: registers on CLK fall, decoder, calibration SAR")

@@ -2,7 +2,7 @@
 * build/rtl/tcam_ctrl.vvp) co-simulated through d_cosim, with analog ports.
 *
 * Inputs pass adc_bridge at vdd/2 (one threshold, no unknown band, so an edge never reaches
-* the logic as x); one d_cosim instance with one input vector (74 bits) and one output vector
+* the logic as x); one d_cosim instance with one input vector (79 bits) and one output vector
 * (90 bits), both in the module's port order, bus MSB first; every output passes a dac_bridge
 * with 50 ps edges (levels 0 and vdd) and then a kit standard-cell buffer on transistors,
 * powered from VDD, before it leaves the wrapper.
@@ -21,15 +21,16 @@
 * In d_cosim the logic's inputs start at 0 with no event, so a reset held low from time 0 acts
 * at the first CLK falling edge; hold RST_N low for two cycles or more.
 *
-* Ports: CLK RST_N SE WE KEY15..KEY0 KMASK15..KMASK0 WD15..WD0 WX15..WX0 WADDR3..WADDR0
-*        MATCH_R MISS_R SLI15..SLI0 SLBI15..SLBI0 DA15..DA0 DB15..DB0 ROWSEL17..ROWSEL0
+* Ports: CLK RST_N SE WE KEY15..KEY0 KMASK15..KMASK0 WD15..WD0 WX15..WX0 WADDR3..WADDR0 OVR_EN
+*        OVR_CODE3..OVR_CODE0 MATCH_R MISS_R SLI15..SLI0 SLBI15..SLBI0 DA15..DA0 DB15..DB0 ROWSEL17..ROWSEL0
 *        C3 C2 C1 C0 SRCH WR CAL_DONE CAL_ERR VDD VSS
 
 .subckt tcam_ctrl_io CLK RST_N SE WE KEY15 KEY14 KEY13 KEY12 KEY11 KEY10 KEY9 KEY8 KEY7 KEY6
 + KEY5 KEY4 KEY3 KEY2 KEY1 KEY0 KMASK15 KMASK14 KMASK13 KMASK12 KMASK11 KMASK10 KMASK9 KMASK8
 + KMASK7 KMASK6 KMASK5 KMASK4 KMASK3 KMASK2 KMASK1 KMASK0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8
 + WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WX15 WX14 WX13 WX12 WX11 WX10 WX9 WX8 WX7 WX6 WX5 WX4 WX3 WX2
-+ WX1 WX0 WADDR3 WADDR2 WADDR1 WADDR0 MATCH_R MISS_R SLI15 SLI14 SLI13 SLI12 SLI11 SLI10 SLI9
++ WX1 WX0 WADDR3 WADDR2 WADDR1 WADDR0 OVR_EN OVR_CODE3 OVR_CODE2 OVR_CODE1 OVR_CODE0
++ MATCH_R MISS_R SLI15 SLI14 SLI13 SLI12 SLI11 SLI10 SLI9
 + SLI8 SLI7 SLI6 SLI5 SLI4 SLI3 SLI2 SLI1 SLI0 SLBI15 SLBI14 SLBI13 SLBI12 SLBI11 SLBI10 SLBI9
 + SLBI8 SLBI7 SLBI6 SLBI5 SLBI4 SLBI3 SLBI2 SLBI1 SLBI0 DA15 DA14 DA13 DA12 DA11 DA10 DA9 DA8
 + DA7 DA6 DA5 DA4 DA3 DA2 DA1 DA0 DB15 DB14 DB13 DB12 DB11 DB10 DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2
@@ -111,6 +112,11 @@ CIN_WADDR3 WADDR3 VSS 2f
 CIN_WADDR2 WADDR2 VSS 2f
 CIN_WADDR1 WADDR1 VSS 2f
 CIN_WADDR0 WADDR0 VSS 2f
+CIN_OVR_EN OVR_EN VSS 2f
+CIN_OVR_CODE3 OVR_CODE3 VSS 2f
+CIN_OVR_CODE2 OVR_CODE2 VSS 2f
+CIN_OVR_CODE1 OVR_CODE1 VSS 2f
+CIN_OVR_CODE0 OVR_CODE0 VSS 2f
 CIN_MATCH_R MATCH_R VSS 2f
 CIN_MISS_R MISS_R VSS 2f
 
@@ -128,14 +134,15 @@ AIN [ %vd(CLK VSS) %vd(RST_N VSS) %vd(SE VSS) %vd(WE VSS) %vd(KEY15 VSS) %vd(KEY
 + %vd(WX14 VSS) %vd(WX13 VSS) %vd(WX12 VSS) %vd(WX11 VSS) %vd(WX10 VSS) %vd(WX9 VSS)
 + %vd(WX8 VSS) %vd(WX7 VSS) %vd(WX6 VSS) %vd(WX5 VSS) %vd(WX4 VSS) %vd(WX3 VSS) %vd(WX2 VSS)
 + %vd(WX1 VSS) %vd(WX0 VSS) %vd(WADDR3 VSS) %vd(WADDR2 VSS) %vd(WADDR1 VSS) %vd(WADDR0 VSS)
++ %vd(OVR_EN VSS) %vd(OVR_CODE3 VSS) %vd(OVR_CODE2 VSS) %vd(OVR_CODE1 VSS) %vd(OVR_CODE0 VSS)
 + %vd(MATCH_R VSS) %vd(MISS_R VSS) ]
 + [ d_CLK d_RST_N d_SE d_WE d_KEY15 d_KEY14 d_KEY13 d_KEY12 d_KEY11 d_KEY10 d_KEY9 d_KEY8 d_KEY7
 + d_KEY6 d_KEY5 d_KEY4 d_KEY3 d_KEY2 d_KEY1 d_KEY0 d_KMASK15 d_KMASK14 d_KMASK13 d_KMASK12
 + d_KMASK11 d_KMASK10 d_KMASK9 d_KMASK8 d_KMASK7 d_KMASK6 d_KMASK5 d_KMASK4 d_KMASK3 d_KMASK2
 + d_KMASK1 d_KMASK0 d_WD15 d_WD14 d_WD13 d_WD12 d_WD11 d_WD10 d_WD9 d_WD8 d_WD7 d_WD6 d_WD5
 + d_WD4 d_WD3 d_WD2 d_WD1 d_WD0 d_WX15 d_WX14 d_WX13 d_WX12 d_WX11 d_WX10 d_WX9 d_WX8 d_WX7
-+ d_WX6 d_WX5 d_WX4 d_WX3 d_WX2 d_WX1 d_WX0 d_WADDR3 d_WADDR2 d_WADDR1 d_WADDR0 d_MATCH_R
-+ d_MISS_R ]
++ d_WX6 d_WX5 d_WX4 d_WX3 d_WX2 d_WX1 d_WX0 d_WADDR3 d_WADDR2 d_WADDR1 d_WADDR0 d_OVR_EN
++ d_OVR_CODE3 d_OVR_CODE2 d_OVR_CODE1 d_OVR_CODE0 d_MATCH_R d_MISS_R ]
 + tcam_ctrl_adc
 
 * The logic: one d_cosim instance, one input vector, one output vector.
@@ -146,8 +153,8 @@ ALOGIC [ d_CLK d_RST_N d_SE d_WE d_KEY15 d_KEY14 d_KEY13 d_KEY12 d_KEY11 d_KEY10
 + d_KMASK12 d_KMASK11 d_KMASK10 d_KMASK9 d_KMASK8 d_KMASK7 d_KMASK6 d_KMASK5 d_KMASK4 d_KMASK3
 + d_KMASK2 d_KMASK1 d_KMASK0 d_WD15 d_WD14 d_WD13 d_WD12 d_WD11 d_WD10 d_WD9 d_WD8 d_WD7 d_WD6
 + d_WD5 d_WD4 d_WD3 d_WD2 d_WD1 d_WD0 d_WX15 d_WX14 d_WX13 d_WX12 d_WX11 d_WX10 d_WX9 d_WX8
-+ d_WX7 d_WX6 d_WX5 d_WX4 d_WX3 d_WX2 d_WX1 d_WX0 d_WADDR3 d_WADDR2 d_WADDR1 d_WADDR0 d_MATCH_R
-+ d_MISS_R ]
++ d_WX7 d_WX6 d_WX5 d_WX4 d_WX3 d_WX2 d_WX1 d_WX0 d_WADDR3 d_WADDR2 d_WADDR1 d_WADDR0 d_OVR_EN
++ d_OVR_CODE3 d_OVR_CODE2 d_OVR_CODE1 d_OVR_CODE0 d_MATCH_R d_MISS_R ]
 + [ d_SLI15 d_SLI14 d_SLI13 d_SLI12 d_SLI11 d_SLI10 d_SLI9 d_SLI8 d_SLI7 d_SLI6 d_SLI5 d_SLI4
 + d_SLI3 d_SLI2 d_SLI1 d_SLI0 d_SLBI15 d_SLBI14 d_SLBI13 d_SLBI12 d_SLBI11 d_SLBI10 d_SLBI9
 + d_SLBI8 d_SLBI7 d_SLBI6 d_SLBI5 d_SLBI4 d_SLBI3 d_SLBI2 d_SLBI1 d_SLBI0 d_DA15 d_DA14 d_DA13

@@ -14,6 +14,8 @@ module tb_cal;
     logic        CLK = 1'b0, RST_N = 1'b0, SE = 1'b0, WE = 1'b0;
     logic [15:0] KEY = '0, KMASK = '0, WD = '0, WX = '0;
     logic [3:0]  WADDR = '0;
+    logic        OVR_EN = 1'b0;
+    logic [3:0]  OVR_CODE = '0;
     logic        MATCH_R, MISS_R;
     logic [15:0] SLI, SLBI, DA, DB;
     logic [17:0] ROWSEL;
@@ -144,6 +146,51 @@ module tb_cal;
         end
     endtask
 
+
+    // Code override: the SAR is skipped, CODE = OVR_CODE, one confirming search with no retry,
+    // and CODE keeps OVR_CODE whatever that search reads.
+    task automatic run_override(input string name, input int t_thr, input int mfail,
+                                input int ovr_code);
+        int edges;
+        bit exp_err;
+        string tag;
+        tag = $sformatf("%s (override %0d, T=%0d matchfail=%0d)", name, ovr_code, t_thr, mfail);
+        exp_err = (ovr_code >= mfail) || (ovr_code < t_thr);
+
+        @(negedge CLK); #1.3;
+        RST_N = 1'b0;
+        OVR_EN = 1'b1;
+        OVR_CODE = ovr_code[3:0];
+        rep.clear();
+        rep.thresh = t_thr;
+        rep.stick = 0;
+        rep.match_fail_code = mfail;
+        repeat (2) @(posedge CLK);
+        #0.7 RST_N = 1'b1;
+        edges = 0;
+        while (CAL_DONE !== 1'b1 && edges < 45) begin
+            @(negedge CLK);
+            edges++;
+            #0.01;
+        end
+        OVR_EN = 1'b0;
+        OVR_CODE = 4'd0;
+        check({tag, $sformatf(": edge count %0d, expected 7", edges)}, edges == 7);
+        check({tag, $sformatf(": CODE %0d", CODE)}, CODE === ovr_code[3:0]);
+        check({tag, $sformatf(": CAL_ERR %b, expected %0d", CAL_ERR, exp_err)}, CAL_ERR === exp_err);
+        check({tag, $sformatf(": %0d searches at code %0d", rep.searches, rep.codes[0])},
+              rep.searches == 1 && rep.codes[0] == ovr_code);
+        check({tag, ": replica rows written"},
+              rep.a16 === KCAL && rep.b16 === ~KCAL &&
+              rep.a17 === (KCAL ^ 16'h1) && rep.b17 === ~(KCAL ^ 16'h1));
+        check({tag, ": protocol"}, rep.proto_err == 0);
+        repeat (4) begin
+            @(negedge CLK); #0.01;
+            check({tag, ": CODE holds after CAL_DONE"},
+                  CODE === ovr_code[3:0] && CAL_DONE === 1'b1 && CAL_ERR === exp_err);
+        end
+    endtask
+
     initial begin
         // Hand table: code = min(max(T, 1) + 2, 15) for T = 0..15 (code 0 is never tested; two
         // guard codes), T = 16 fails.
@@ -164,6 +211,12 @@ module tb_cal;
         rep.flag_delay = 4.5;
         run_case("late flags", 9, 0, 16, 11, 0);
         rep.flag_delay = 2.5;
+        // Code override: confirmed, the miss replica unresolved, the match replica drooped.
+        run_override("override confirmed", 6, 16, 9);
+        run_override("override early", 6, 16, 4);
+        run_override("override drooped", 6, 8, 12);
+        // After an override the next reset calibrates again.
+        run_case("sweep after override", 7, 0, 16, 9, 0);
 
         $display("tb_cal: %0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);

@@ -16,6 +16,8 @@ module tb_reset;
     logic        CLK = 1'b0, RST_N = 1'bx, SE = 1'b0, WE = 1'b0;
     logic [15:0] KEY = '0, KMASK = '0, WD = '0, WX = '0;
     logic [3:0]  WADDR = '0;
+    logic        OVR_EN = 1'b0;
+    logic [3:0]  OVR_CODE = '0;
     logic        MATCH_R, MISS_R;
     logic [15:0] SLI, SLBI, DA, DB;
     logic [17:0] ROWSEL;

@@ -13,6 +13,7 @@ spec.loader.exec_module(mp)
 T = 5e-9
 VDD = 1.2
 VREF = VDD - 0.25
+VT = 0.378
 
 
 def step(t, when, lo, hi, edge=20e-12):
@@ -88,7 +89,7 @@ def make_table(order=0, late_flag=False, overlap=False, i_sup=-1e-3, done_at=2.5
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_known_answers_both_orders(order):
-    fig = mp.analyse(make_table(order), schedule(order))
+    fig = mp.analyse(make_table(order), schedule(order), VT, sar=False)
     assert fig["wrong_flags"] == 0
     assert fig["margin_match_mv"] == pytest.approx(140, abs=0.5)
     assert fig["margin_miss_mv"] == pytest.approx(130, abs=0.5)
@@ -103,37 +104,37 @@ def test_known_answers_both_orders(order):
 
 
 def test_late_flag_is_wrong_and_slow():
-    fig = mp.analyse(make_table(late_flag=True), schedule())
+    fig = mp.analyse(make_table(late_flag=True), schedule(), VT, sar=False)
     assert fig["wrong_flags"] == 1                       # read at 2.5 ns, it rose at 2.7 ns
     assert fig["flag_delay_ns"] == pytest.approx(2.7, abs=0.02)
 
 
 def test_overlap_measured():
-    fig = mp.analyse(make_table(overlap=True), schedule())
+    fig = mp.analyse(make_table(overlap=True), schedule(), VT, sar=False)
     assert fig["phase_overlap_ps"] == pytest.approx(50, abs=3)
 
 
 def test_power_scales_with_current():
-    fig = mp.analyse(make_table(i_sup=-2e-3), schedule())
+    fig = mp.analyse(make_table(i_sup=-2e-3), schedule(), VT, sar=False)
     assert fig["power_mw"] == pytest.approx(2.4, rel=0.01)
 
 
 def test_cal_error_counts_as_wrong_flag():
     tab = make_table()
     tab["v(cal_err)"] = step(tab["time"], 2.4 * T, 0, VDD)
-    fig = mp.analyse(tab, schedule())
+    fig = mp.analyse(tab, schedule(), VT, sar=False)
     assert fig["cal_err"] == 1
     assert fig["wrong_flags"] == 1
 
 
 def test_cal_never_done():
-    fig = mp.analyse(make_table(done_at=100), schedule())
+    fig = mp.analyse(make_table(done_at=100), schedule(), VT, sar=False)
     assert fig["cal_cycles"] == mp.NEVER
     assert fig["wrong_flags"] >= 1
 
 
 def test_cal_cycles_counts_edges():
-    fig = mp.analyse(make_table(done_at=3.5), schedule())   # edges at 2T and 3T after release
+    fig = mp.analyse(make_table(done_at=3.5), schedule(), VT, sar=False)   # edges at 2T and 3T after release
     assert fig["cal_cycles"] == 2
     assert fig["cal_late"] == 1
 
@@ -142,7 +143,7 @@ def test_missing_column_fails():
     tab = make_table()
     del tab["v(xdut.ml5)"]
     with pytest.raises(mp.PostError):
-        mp.analyse(tab, schedule())
+        mp.analyse(tab, schedule(), VT, sar=False)
 
 
 def test_wave_file_round_trip_and_garbled(tmp_path):
@@ -153,7 +154,7 @@ def test_wave_file_round_trip_and_garbled(tmp_path):
     with good.open("w") as f:
         f.write(" ".join(names) + "\n")
         np.savetxt(f, data, fmt="%.9e")
-    fig = mp.analyse(mp.load_table(good), schedule())
+    fig = mp.analyse(mp.load_table(good), schedule(), VT, sar=False)
     assert fig["wrong_flags"] == 0
     bad = tmp_path / "bad.txt"
     text = good.read_text().splitlines()
@@ -173,3 +174,156 @@ def test_main_without_inputs_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert mp.main(["macro_post.py", "macro"]) != 0
     assert mp.main(["macro_post.py", "nokit"]) != 0
+
+
+# ---------------------------------------------------------------- sampling instant and kick
+
+def ramp(t, t0, t1, v0, v1):
+    return v0 + (v1 - v0) * np.clip((t - t0) / (t1 - t0), 0, 1)
+
+
+def test_margin_read_at_tail_threshold_not_half_supply():
+    """SAE rises over 200 ps; a missing ML falls 1 mV/ps through it. At VT (0.378 of 1.2 V: 63 ps
+    into the edge) the miss margin is 63 mV more than a reading at 50 % (100 ps) would give back."""
+    tab = make_table()
+    t = tab["time"]
+    e4 = 5 * T                                        # edge of cycle 4
+    s_on = e4 + 1.0e-9
+    sae = tab["v(xdut.sae)"].copy()
+    c4 = (t > e4) & (t < e4 + T)
+    sae[c4] = ramp(t[c4], s_on, s_on + 200e-12, 0, VDD) - step(t[c4], e4 + 3.0e-9, 0, VDD)
+    tab["v(xdut.sae)"] = sae
+    ml0 = tab["v(xdut.ml0)"].copy()
+    # row 0 misses in cycle 4: ML at VREF - 100 mV when SAE starts, falling 1 mV/ps
+    ml0[c4] = ramp(t[c4], s_on, s_on + 300e-12, VREF - 0.100, VREF - 0.400)
+    tab["v(xdut.ml0)"] = ml0
+    fig = mp.analyse(tab, schedule(), VT, sar=False)
+    assert fig["margin_miss_mv"] == pytest.approx(100 + 63, abs=2)
+
+
+def test_kick_measured_after_sampling_instant_both_signs():
+    for sign in (+1, -1):
+        tab = make_table()
+        t = tab["time"]
+        e4 = 5 * T
+        s_on = e4 + 1.0e-9
+        c4 = (t > s_on + 50e-12) & (t < e4 + 2.9e-9)
+        ml1 = tab["v(xdut.ml1)"].copy()
+        ml1[c4] = ml1[c4] + sign * 0.060               # row 1 matches in cycle 4: a 60 mV kick
+        tab["v(xdut.ml1)"] = ml1
+        fig = mp.analyse(tab, schedule(), VT, sar=False)
+        assert fig["kick_mv"] == pytest.approx(60, abs=1)
+        assert fig["margin_match_mv"] == pytest.approx(140, abs=1)
+
+
+def test_tail_threshold_from_table(tmp_path):
+    assert mp.tail_threshold("tt") == pytest.approx(0.378, abs=0.001)
+    assert mp.tail_threshold("ff_hot") == pytest.approx(0.225, abs=0.001)
+    with pytest.raises(mp.PostError):
+        mp.tail_threshold("nokit")
+    bad = tmp_path / "gmid.csv"
+    bad.write_text("garbled\n")
+    with pytest.raises(mp.PostError):
+        mp.tail_threshold("tt", bad)
+
+
+def test_threshold_outside_range_fails():
+    with pytest.raises(mp.PostError):
+        mp.analyse(make_table(), schedule(), 0.9, sar=False)
+
+
+# ---------------------------------------------------------------- calibration codes
+
+def sar_table(threshold, codes=None):
+    """Reset released at 0.5 T, trial searches in cycles 1, 3, 5, 7 (strobe 1 ns after the edge),
+    CODE set at each falling edge before them, MISS_R low (resolved) once the code reaches the
+    threshold. Returns the table and the edges."""
+    t = np.arange(0, 12 * T, 2e-12)
+    edges = np.array([(n + 1) * T for n in range(11)])
+    tab = {"time": t}
+    r = 0
+    trials = []
+    for b in (3, 2, 1, 0):
+        trial = r | (1 << b)
+        trials.append(trial)
+        if trial < threshold:
+            r = trial
+    if codes is not None:
+        trials = codes
+    code = np.zeros_like(t)
+    sae = np.zeros_like(t)
+    miss = np.full_like(t, VDD)
+    for k, trial in enumerate(trials):
+        n = 1 + 2 * k
+        code[t > edges[n] - T / 2] = trial
+        sae = sae + step(t, edges[n] + 1e-9, 0, VDD) - step(t, edges[n] + 3e-9, 0, VDD)
+        level = 0.0 if trial >= threshold else VDD
+        miss[t > edges[n] + 1.4e-9] = level
+    for b in range(4):
+        tab[f"v(xdut.c{b})"] = VDD * ((code.astype(int) >> b) & 1)
+    tab["v(xdut.sae)"] = sae
+    tab["v(xdut.miss_r)"] = miss
+    return tab, t, edges
+
+
+@pytest.mark.parametrize("threshold,first", [(5, 5), (12, 12), (1, 1), (16, 16), (9, 9)])
+def test_cal_first_known_answers(threshold, first):
+    tab, t, edges = sar_table(threshold)
+    got = mp.calibration_codes(tab, t, 0.5 * T, 10 * T, edges, VDD / 2, VDD / 2)
+    assert got == first
+
+
+def test_cal_first_takes_lowest_resolving_in_either_order():
+    # the same resolving trials in two orders: 6 and 4 resolve, 3 does not
+    for codes in ([8, 6, 4, 3], [3, 4, 6, 8]):
+        tab, t, edges = sar_table(4, codes)
+        assert mp.calibration_codes(tab, t, 0.5 * T, 10 * T, edges, VDD / 2, VDD / 2) == 4
+
+
+def test_cal_first_needs_four_trials():
+    tab, t, edges = sar_table(5)
+    with pytest.raises(mp.PostError):
+        mp.calibration_codes(tab, t, 0.5 * T, 4 * T, edges, VDD / 2, VDD / 2)
+
+
+# ---------------------------------------------------------------- write margin
+
+def write_table(flip_ps=(120, 250), wl_high_ps=800, write_zero_first=False):
+    """Rows 0 and 1 written in cycles 1 and 2; WL high 0.2 ns after the edge for wl_high_ps;
+    cell 3 of row r flips flip_ps[r] after its WL rise, the other cells do not move."""
+    t = np.arange(0, 5 * T, 1e-12)
+    edges = np.array([(n + 1) * T for n in range(4)])
+    tab = {"time": t}
+    sch = {"cycles": [{"n": 0, "op": "reset", "tag": ""},
+                      {"n": 1, "op": "write", "tag": "write", "row": 0, "wd": 0x0008, "wx": 0},
+                      {"n": 2, "op": "write", "tag": "write", "row": 1, "wd": 0x0008, "wx": 0}]}
+    for r in (0, 1):
+        up = edges[1 + r] + 0.2e-9
+        tab[f"v(xdut.wl{r})"] = step(t, up, 0, VDD) - step(t, up + wl_high_ps * 1e-12, 0, VDD)
+        for b in range(16):
+            tab[f"v(xdut.xarr.xrow{r}.xc{b}.a)"] = np.full_like(t, VDD if b == 3 else 0.0)
+        tab[f"v(xdut.xarr.xrow{r}.xc3.a)"] = step(t, up + flip_ps[r] * 1e-12, 0, VDD)
+    return tab, t, sch, edges
+
+
+@pytest.mark.parametrize("flips", [(120, 250), (250, 120)])
+def test_write_margin_slowest_either_order(flips):
+    tab, t, sch, edges = write_table(flips)
+    got = mp.write_margin(tab, t, sch, edges, VDD / 2)
+    assert got == pytest.approx((800 - 250) * 1e-12, abs=3e-12)
+
+
+def test_write_margin_no_flip_fails():
+    tab, t, sch, edges = write_table()
+    for r in (0, 1):
+        tab[f"v(xdut.xarr.xrow{r}.xc3.a)"] = np.zeros_like(t)
+    with pytest.raises(mp.PostError):
+        mp.write_margin(tab, t, sch, edges, VDD / 2)
+
+
+def test_write_margin_wrong_direction_not_counted():
+    tab, t, sch, edges = write_table()
+    sch["cycles"][1]["wd"] = 0        # row 0 written 0: its cell 3 rising is not a write
+    sch["cycles"][2]["wd"] = 0
+    with pytest.raises(mp.PostError):
+        mp.write_margin(tab, t, sch, edges, VDD / 2)

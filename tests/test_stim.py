@@ -23,7 +23,9 @@ def test_macro_schedule_expectations():
     cyc = st.build_schedule("macro")
     searches = [c for c in cyc if c["op"] == "search"]
     main = [c for c in searches if c["tag"] != "droop"]
-    assert len(main) == 32 and len([c for c in searches if c["tag"] == "droop"]) == 8
+    assert len(main) == 36 and len([c for c in searches if c["tag"] == "droop"]) == 8
+    alt = [c for c in searches if c["tag"] == "alternate"]
+    assert [c["expect"][:2] for c in alt] == [[1, 0], [0, 1], [1, 0], [0, 1]]
     assert len([c for c in cyc if c["op"] == "write" and c["tag"] == "write"]) == 16
     first = main[0]
     assert first["key"] == 0xA5C3 and first["expect"][0] == 1 and first["expect"][1] == 0
@@ -56,3 +58,10 @@ def test_pin_waves_follow_schedule():
     first_write = [c for c in cyc if c["op"] == "write"][0]["n"]
     assert (first_write, 1) in w["WE"]
     assert w["WD0"][1] == (first_write, 1)                      # 0xA5C3 has bit 0 set
+
+
+def test_drift_schedule_waits_for_the_override_only():
+    cyc = st.build_schedule("drift")
+    assert [c["op"] for c in cyc[:3]] == ["reset"] * 3
+    assert sum(1 for c in cyc if c["op"] == "cal") == st.OVR_ALLOWANCE
+    assert [c["expect"][:4] for c in cyc if c["op"] == "search"][0] == [1, 1, 0, 0]
