@@ -4,7 +4,7 @@ Second review of the plan: cases and where they stand
 Cases found by reading the plan and the specification side by side, before the whole circuit had
 run. Each entry says, in the project's own words, what the case is, whether it held for the plan,
 and what the design does about it now. The first review's faults (DR1 to DR8) are tracked in
-docs/review.md.
+doc/review.md.
 
 1. Strobe code frozen at power-up against later drift
 ------------------------------------------------------
@@ -15,7 +15,7 @@ calibrates and searches at one corner, so none shows it.
 
 Status: still open and listed (signoff/pending, ``cal_drift``). tcam_ctrl now adds two guard codes
 (about 120 ps) after the SAR's earliest resolving code and confirms the match replica there, but
-they were sized for the amplifier's integration after the strobe (docs/failures.md), not for one
+they were sized for the amplifier's integration after the strobe (doc/failures.md), not for one
 die's worst supply and temperature drift, the line's range was not extended, and no bench yet
 searches with the code held from the opposite extreme.
 

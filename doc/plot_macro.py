@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots three search cycles of a macro run: CLK, the strobe, two matchlines against VREF, flags.
 
-Usage: python3 docs/plot_macro.py WAVEFILE OUT.png "TITLE (source and run)" [FIRST_CYCLE]
+Usage: python3 doc/plot_macro.py WAVEFILE OUT.png "TITLE (source and run)" [FIRST_CYCLE]
 WAVEFILE is the wave.txt that benches/macro.sp writes in its run folder; the schedule is
 benches/macro_schedule.json. The title must say where the figure comes from (schematic,
 extraction or model) and which run made it.

@@ -61,7 +61,7 @@ at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
 | model_agreement | within 15 % | not measured: no model | no (pending) |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | yes |
 | logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model bench, no flow | no (pending) |
-| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | 18 (the amplifier's reset does not finish in 1.5 ns: docs/failures.md) | printed only |
+| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | 18 (the amplifier's reset does not finish in 1.5 ns: doc/failures.md) | printed only |
 | project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 75 to 180 ps) | yes |
 | project row cal_ok (CAL_ERR) | 0 | 0 at all seven | yes |
 | project rows dly_tstep_min / max | 55 / 70 ps | 55.2 ps (ss_hot) / **70.3 ps (ss_cold)** | min yes, max no (pending) |
@@ -73,14 +73,14 @@ Context (printed, not judged): margin at the fixed mid-code 8 before calibration
 strobe edge couples onto every matchline at the instant the margin is read. The strobe code that
 the calibration settles on is 3 at every corner: the miss replica already resolves at code 1, the
 earliest code the SAR tries, everywhere, so the search adds only its two guard codes. The delay
-line's t0 is too long for the calibration to adapt (docs/failures.md, signoff/pending: cal_range).
+line's t0 is too long for the calibration to adapt (doc/failures.md, signoff/pending: cal_range).
 
 
 Three search cycles of the macro at tt and at ss_hot, 200 MHz (schematic, the same sign-off run;
-made by docs/plot_macro.py):
+made by doc/plot_macro.py):
 
-![macro at tt](docs/macro_tt.png)
-![macro at ss_hot](docs/macro_ss_hot.png)
+![macro at tt](doc/macro_tt.png)
+![macro at ss_hot](doc/macro_ss_hot.png)
 
 ### Sign-off runs and simulation cost
 
@@ -129,5 +129,5 @@ figure, and every part not yet built.
 | benches/ | plain ngspice decks; stim.py writes their stimulus and expected flags; macro_post.py measures |
 | sizing/ | gm/ID and delay-table sweeps and their tables |
 | signoff/ | the locked specification, the configuration doltag.toml, pending |
-| docs/ | datasheet.md, failures.md (design failures), review.md (DR1 to DR8), plot_macro.py and its PNG plots; doc/design_review.rst (second review's cases) |
+| doc/ | datasheet.md, failures.md (design failures), review.md (DR1 to DR8), plot_macro.py and its PNG plots; doc/design_review.rst (second review's cases) |
 | tests/ | the project's own tests (pytest), cases and planted faults |

@@ -67,7 +67,7 @@ for 120 mV each way, the flag delay at most 2.5 ns, power at most 1.5 mW at tt.
 
 Unmet: the miss margin at ss_hot (114.9 mV against 120), and, at 333 MHz (the stretch point, ss_hot
 only), 18 wrong flags: the amplifier's reset does not finish within the 1.5 ns low phase
-(docs/failures.md). The calibration settles on code 3 (its earliest code, 1, plus two guard codes)
+(doc/failures.md). The calibration settles on code 3 (its earliest code, 1, plus two guard codes)
 at every corner.
 
 Other figures of the same run: sense-amplifier offset sigma 8.5 mV over 30 fixed-seed samples at
