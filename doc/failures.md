@@ -61,6 +61,14 @@ command that showed it.
   strobe in a search cycle. Fix: none in the product (the deck and its schedule are generated
   together and committed together); re-read with the matching schedule.
 
+- **The drift deck could not carry the code from one run to the next inside ngspice.** A deck that
+  ran a transient, then `alterparam` and `reset` and a second transient, got the new supply but a
+  dead logic: after `reset` the d_cosim instance never restarted Icarus, and every tcam_ctrl output
+  stayed at 0 (standalone deck of tcam_ctrl_io, tt models). `option temp` given before `reset` was
+  also lost (the netlist's `.temp` came back with the reset); given after it, it took effect. Fix:
+  the drift bench is a command bench (benches/drift.py) that runs two ngspice decks, reads the
+  calibrated code from the first and loads it through the code-override pin in the second.
+
 ## Sense amplifier and row (benches/sa_offset.sp, benches/row.sp)
 - **The strobe's kick became a systematic offset** (+89 mV at tt). Cause: the input pair's channel
   charge is drawn from the 45 fF matchline at the strobe while the 2 pF reference does not move.
