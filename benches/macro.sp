@@ -32,7 +32,7 @@ save v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vr
 + v(xdut.xarr.xrow1.xc9.a) v(xdut.xarr.xrow1.xc10.a) v(xdut.xarr.xrow1.xc11.a)
 + v(xdut.xarr.xrow1.xc12.a) v(xdut.xarr.xrow1.xc13.a) v(xdut.xarr.xrow1.xc14.a)
 + v(xdut.xarr.xrow1.xc15.a)
-tran 50p $&tstop
+tran 50p $&tstop 0 70p
 wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi)
 + v(vref_lo) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
