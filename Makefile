@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/doltag.toml
 CORNER ?= tt
 
-.PHONY: all netlists stim rtl logic-test pytest generated-check macro signoff test tables plots clean
+.PHONY: all netlists stim rtl logic-test pytest generated-check macro signoff test tables plots clean \
+	layout layout-check layout-plot
 
 all: netlists stim rtl
 
@@ -30,21 +31,30 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner while designing, e.g. make sim BENCH=sa_offset CORNER=ss_hot
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The drawn row: build/layout/tcam_row.gds (never committed), the project's own rule checks
+# (LU.b and wide-metal spacing) and the PNG of the layout.
+layout:
+	$(PYTHON) layout/tcam_row.py
+layout-check: layout
+	$(PYTHON) layout/rules_check.py build/layout/tcam_row.gds
+layout-plot: layout
+	$$PYTHON_EXE layout/plot_row.py
 
 # The main job: the whole macro at the typical corner, at 200 MHz and (the stretch row's point) 333 MHz:
 # two ngspice runs of about 45 minutes each.
-macro: rtl
+macro: rtl layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 
 # Sign-off, whole, on every configuration in signoff/ (only SIGNOFF PASS is signed off).
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-test: generated-check pytest logic-test signoff
+test: generated-check pytest logic-test layout-check signoff
 
 # Sizing tables (ngspice sweeps, minutes; outside CI).
 tables:

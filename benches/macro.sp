@@ -20,18 +20,18 @@ save v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vr
 + v(xdut.miss_r) v(xdut.sae) v(xdut.pre_n) v(xdut.sen) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
 + v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5) v(xdut.ml6) v(xdut.ml7)
 + v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12) v(xdut.ml13) v(xdut.ml14)
-+ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17) v(xdut.wl0) v(xdut.wl1) v(xdut.xarr.xrow0.xc0.a)
-+ v(xdut.xarr.xrow0.xc1.a) v(xdut.xarr.xrow0.xc2.a) v(xdut.xarr.xrow0.xc3.a)
-+ v(xdut.xarr.xrow0.xc4.a) v(xdut.xarr.xrow0.xc5.a) v(xdut.xarr.xrow0.xc6.a)
-+ v(xdut.xarr.xrow0.xc7.a) v(xdut.xarr.xrow0.xc8.a) v(xdut.xarr.xrow0.xc9.a)
-+ v(xdut.xarr.xrow0.xc10.a) v(xdut.xarr.xrow0.xc11.a) v(xdut.xarr.xrow0.xc12.a)
-+ v(xdut.xarr.xrow0.xc13.a) v(xdut.xarr.xrow0.xc14.a) v(xdut.xarr.xrow0.xc15.a)
-+ v(xdut.xarr.xrow1.xc0.a) v(xdut.xarr.xrow1.xc1.a) v(xdut.xarr.xrow1.xc2.a)
-+ v(xdut.xarr.xrow1.xc3.a) v(xdut.xarr.xrow1.xc4.a) v(xdut.xarr.xrow1.xc5.a)
-+ v(xdut.xarr.xrow1.xc6.a) v(xdut.xarr.xrow1.xc7.a) v(xdut.xarr.xrow1.xc8.a)
-+ v(xdut.xarr.xrow1.xc9.a) v(xdut.xarr.xrow1.xc10.a) v(xdut.xarr.xrow1.xc11.a)
-+ v(xdut.xarr.xrow1.xc12.a) v(xdut.xarr.xrow1.xc13.a) v(xdut.xarr.xrow1.xc14.a)
-+ v(xdut.xarr.xrow1.xc15.a)
++ v(xdut.ml15) v(xdut.ml16) v(xdut.ml17) v(xdut.wl0) v(xdut.wl1) v(xdut.xarr.xrow0.xc0_a)
++ v(xdut.xarr.xrow0.xc1_a) v(xdut.xarr.xrow0.xc2_a) v(xdut.xarr.xrow0.xc3_a)
++ v(xdut.xarr.xrow0.xc4_a) v(xdut.xarr.xrow0.xc5_a) v(xdut.xarr.xrow0.xc6_a)
++ v(xdut.xarr.xrow0.xc7_a) v(xdut.xarr.xrow0.xc8_a) v(xdut.xarr.xrow0.xc9_a)
++ v(xdut.xarr.xrow0.xc10_a) v(xdut.xarr.xrow0.xc11_a) v(xdut.xarr.xrow0.xc12_a)
++ v(xdut.xarr.xrow0.xc13_a) v(xdut.xarr.xrow0.xc14_a) v(xdut.xarr.xrow0.xc15_a)
++ v(xdut.xarr.xrow1.xc0_a) v(xdut.xarr.xrow1.xc1_a) v(xdut.xarr.xrow1.xc2_a)
++ v(xdut.xarr.xrow1.xc3_a) v(xdut.xarr.xrow1.xc4_a) v(xdut.xarr.xrow1.xc5_a)
++ v(xdut.xarr.xrow1.xc6_a) v(xdut.xarr.xrow1.xc7_a) v(xdut.xarr.xrow1.xc8_a)
++ v(xdut.xarr.xrow1.xc9_a) v(xdut.xarr.xrow1.xc10_a) v(xdut.xarr.xrow1.xc11_a)
++ v(xdut.xarr.xrow1.xc12_a) v(xdut.xarr.xrow1.xc13_a) v(xdut.xarr.xrow1.xc14_a)
++ v(xdut.xarr.xrow1.xc15_a)
 tran 50p $&tstop 0 70p
 wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v(vref) v(vref_hi)
 + v(vref_lo) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
@@ -40,16 +40,16 @@ wrdata wave.txt v(clk) v(rst_n) v(cal_done) v(cal_err) v(vsup) v(vpwr) i(vsup) v
 + v(xdut.c2) v(xdut.c3) v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5)
 + v(xdut.ml6) v(xdut.ml7) v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12)
 + v(xdut.ml13) v(xdut.ml14) v(xdut.ml15) v(xdut.ml16) v(xdut.ml17) v(xdut.wl0) v(xdut.wl1)
-+ v(xdut.xarr.xrow0.xc0.a) v(xdut.xarr.xrow0.xc1.a) v(xdut.xarr.xrow0.xc2.a)
-+ v(xdut.xarr.xrow0.xc3.a) v(xdut.xarr.xrow0.xc4.a) v(xdut.xarr.xrow0.xc5.a)
-+ v(xdut.xarr.xrow0.xc6.a) v(xdut.xarr.xrow0.xc7.a) v(xdut.xarr.xrow0.xc8.a)
-+ v(xdut.xarr.xrow0.xc9.a) v(xdut.xarr.xrow0.xc10.a) v(xdut.xarr.xrow0.xc11.a)
-+ v(xdut.xarr.xrow0.xc12.a) v(xdut.xarr.xrow0.xc13.a) v(xdut.xarr.xrow0.xc14.a)
-+ v(xdut.xarr.xrow0.xc15.a) v(xdut.xarr.xrow1.xc0.a) v(xdut.xarr.xrow1.xc1.a)
-+ v(xdut.xarr.xrow1.xc2.a) v(xdut.xarr.xrow1.xc3.a) v(xdut.xarr.xrow1.xc4.a)
-+ v(xdut.xarr.xrow1.xc5.a) v(xdut.xarr.xrow1.xc6.a) v(xdut.xarr.xrow1.xc7.a)
-+ v(xdut.xarr.xrow1.xc8.a) v(xdut.xarr.xrow1.xc9.a) v(xdut.xarr.xrow1.xc10.a)
-+ v(xdut.xarr.xrow1.xc11.a) v(xdut.xarr.xrow1.xc12.a) v(xdut.xarr.xrow1.xc13.a)
-+ v(xdut.xarr.xrow1.xc14.a) v(xdut.xarr.xrow1.xc15.a)
++ v(xdut.xarr.xrow0.xc0_a) v(xdut.xarr.xrow0.xc1_a) v(xdut.xarr.xrow0.xc2_a)
++ v(xdut.xarr.xrow0.xc3_a) v(xdut.xarr.xrow0.xc4_a) v(xdut.xarr.xrow0.xc5_a)
++ v(xdut.xarr.xrow0.xc6_a) v(xdut.xarr.xrow0.xc7_a) v(xdut.xarr.xrow0.xc8_a)
++ v(xdut.xarr.xrow0.xc9_a) v(xdut.xarr.xrow0.xc10_a) v(xdut.xarr.xrow0.xc11_a)
++ v(xdut.xarr.xrow0.xc12_a) v(xdut.xarr.xrow0.xc13_a) v(xdut.xarr.xrow0.xc14_a)
++ v(xdut.xarr.xrow0.xc15_a) v(xdut.xarr.xrow1.xc0_a) v(xdut.xarr.xrow1.xc1_a)
++ v(xdut.xarr.xrow1.xc2_a) v(xdut.xarr.xrow1.xc3_a) v(xdut.xarr.xrow1.xc4_a)
++ v(xdut.xarr.xrow1.xc5_a) v(xdut.xarr.xrow1.xc6_a) v(xdut.xarr.xrow1.xc7_a)
++ v(xdut.xarr.xrow1.xc8_a) v(xdut.xarr.xrow1.xc9_a) v(xdut.xarr.xrow1.xc10_a)
++ v(xdut.xarr.xrow1.xc11_a) v(xdut.xarr.xrow1.xc12_a) v(xdut.xarr.xrow1.xc13_a)
++ v(xdut.xarr.xrow1.xc14_a) v(xdut.xarr.xrow1.xc15_a)
 .endc
 .end

@@ -176,7 +176,7 @@ def write_margin(table, t, schedule, edges, vth):
         high = down[0] - up[0]
         slowest = None
         for b in range(16):
-            a = col(table, f"v(xdut.xarr.xrow{r}.xc{b}.a)")
+            a = col(table, f"v(xdut.xarr.xrow{r}.xc{b}_a)")
             want = bool((c["wd"] >> b) & 1) and not (c["wx"] >> b) & 1
             xs = crossings(t, a, vth, want)
             xs = xs[(xs > up[0]) & (xs < tn)]

@@ -237,8 +237,8 @@ def state_text():
         for c in range(BITS):
             for bit in ("a", "b"):
                 hi = rnd.getrandbits(1)
-                node = f"xdut.xarr.xrow{r}.xc{c}.{bit}"
-                comp = f"xdut.xarr.xrow{r}.xc{c}.{bit}b"
+                node = f"xdut.xarr.xrow{r}.xc{c}_{bit}"
+                comp = f"xdut.xarr.xrow{r}.xc{c}_{bit}b"
                 ics.append(f"v({node})={IMBALANCE if hi else 0} v({comp})={0 if hi else IMBALANCE}")
         lines.append(_wrap(".ic " + " ".join(ics)))
     return "\n".join(lines) + "\n"

@@ -301,8 +301,8 @@ def write_table(flip_ps=(120, 250), wl_high_ps=800, write_zero_first=False):
         up = edges[1 + r] + 0.2e-9
         tab[f"v(xdut.wl{r})"] = step(t, up, 0, VDD) - step(t, up + wl_high_ps * 1e-12, 0, VDD)
         for b in range(16):
-            tab[f"v(xdut.xarr.xrow{r}.xc{b}.a)"] = np.full_like(t, VDD if b == 3 else 0.0)
-        tab[f"v(xdut.xarr.xrow{r}.xc3.a)"] = step(t, up + flip_ps[r] * 1e-12, 0, VDD)
+            tab[f"v(xdut.xarr.xrow{r}.xc{b}_a)"] = np.full_like(t, VDD if b == 3 else 0.0)
+        tab[f"v(xdut.xarr.xrow{r}.xc3_a)"] = step(t, up + flip_ps[r] * 1e-12, 0, VDD)
     return tab, t, sch, edges
 
 
@@ -316,7 +316,7 @@ def test_write_margin_slowest_either_order(flips):
 def test_write_margin_no_flip_fails():
     tab, t, sch, edges = write_table()
     for r in (0, 1):
-        tab[f"v(xdut.xarr.xrow{r}.xc3.a)"] = np.zeros_like(t)
+        tab[f"v(xdut.xarr.xrow{r}.xc3_a)"] = np.zeros_like(t)
     with pytest.raises(mp.PostError):
         mp.write_margin(tab, t, sch, edges, VDD / 2)
 
