@@ -1,11 +1,27 @@
 * drivers bench: phase_gen with its real loads, one sl_drv, one bl_drv and one wl_drv with full
 * column and row loads (the other 15 columns and 17 rows as driver inputs with lumped line loads,
-* plain C estimates), the dly_line closing the strobe loop at CODE = 8.
-* CLK through 100 ohm with 50 ps edges: three cycles at 200 MHz (search, write, search) then three
-* at 333 MHz (write, search, write). SRCH, WR and data change 0.2 ns after each CLK fall, through
-* kit buffers, as the logic's registers do. A bench 6T bit (nominal ratios, an estimate of the
+* plain C estimates), the dly_line closing the strobe loop at CODE = 15 (the latest strobe, which
+* at 333 MHz and ss_hot outlasts the CLK fall, and SEN with it).
+* CLK through 100 ohm with 50 ps edges: three cycles at 200 MHz (search, write, search) then four
+* at 333 MHz (write, search, search, write). SRCH, WR and data change 0.2 ns after each CLK fall
+* through kit buffers, as the logic's registers do. Column 0's key changes at the CLK fall itself,
+* earlier than any register, so that it reaches sl_drv while SEN is still high: column 0 searches
+* key 1, 1, 0 and 1 in its four searches, so its SLI rises right after the CLK fall that ends the
+* first 333 MHz search. A bench 6T bit (nominal ratios, an estimate of the
 * cell's write load) sits on BLA/BLAB at the far end, on the driven word line.
 * Wire estimates (plain R and C): 0.2 fF/um, metal ~0.1 ohm/sq at 0.2 um width (0.5 ohm/um).
+* Figures (schematic; to 50 %, times from CLK at the pin):
+*   clk_to_sen_ps, clk_to_dli_ps   SEN and DLI rise, first search
+*   sl_far_ps                      SEN to the far end of column 0's SL
+*   phase_overlap_ps               longest time PRE_N is low while SEN is high, every edge
+*   wen_width_ps, wen_end_ps       shortest WEN pulse; latest WEN fall after its edge
+*   wen_margin_333_ps              least time from WEN's fall to CLK's fall at 333 MHz
+*   wl_ps, bl_ps                   WEN to the far word line; WEN to the far bit line, slower write
+*   write_fail                     bench bit not as written after the three writes
+*   sl_glitch_mv                   highest far SL of column 0 from the CLK fall that ends the first
+*                                  333 MHz search to the next rising edge (the key of the next search
+*                                  must not reach the line while SEN is high)
+*   meas_ok                        1 when every measure found its edge
 .option method=gear reltol=1e-4
 
 VSUP vsup 0 pwl(0 0 1n {vdd})
@@ -14,27 +30,34 @@ CDEC vdd 0 50p
 VGND vss 0 0
 IBIAS vdd ibias 10u
 
-* CLK: rises at 3, 8, 13 ns (5 ns period, 2.5 ns high) then 18, 21, 24 ns (3 ns period, 1.5 ns high)
-VCLK cks 0 pwl(0 0 3n 0 3.05n {vdd} 5.5n {vdd} 5.55n 0 8n 0 8.05n {vdd} 10.5n {vdd} 10.55n 0 13n 0 13.05n {vdd} 15.5n {vdd} 15.55n 0 18n 0 18.05n {vdd} 19.5n {vdd} 19.55n 0 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0 24n 0 24.05n {vdd} 25.5n {vdd} 25.55n 0)
+* CLK: rises at 3, 8, 13 ns (5 ns period, 2.5 ns high) then 18, 21, 24, 27 ns (3 ns period, 1.5 ns high)
+VCLK cks 0 pwl(0 0 3n 0 3.05n {vdd} 5.5n {vdd} 5.55n 0 8n 0 8.05n {vdd} 10.5n {vdd} 10.55n 0 13n 0 13.05n {vdd} 15.5n {vdd} 15.55n 0 18n 0 18.05n {vdd} 19.5n {vdd} 19.55n 0 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0 24n 0 24.05n {vdd} 25.5n {vdd} 25.55n 0 27n 0 27.05n {vdd} 28.5n {vdd} 28.55n 0)
 RCLK cks clk 100
-* SRCH (cycles 1, 3, 5), WR (cycles 2, 4, 6), DA: 1 for cycle 2, 0 for cycle 4, 1 for cycle 6
-VSR srs 0 pwl(0 {vdd} 5.7n {vdd} 5.75n 0 10.7n 0 10.75n {vdd} 15.7n {vdd} 15.75n 0 19.7n 0 19.75n {vdd} 22.7n {vdd} 22.75n 0)
-VWR wrs 0 pwl(0 0 5.7n 0 5.75n {vdd} 10.7n {vdd} 10.75n 0 15.7n 0 15.75n {vdd} 19.7n {vdd} 19.75n 0 22.7n 0 22.75n {vdd})
-VDA das 0 pwl(0 0 5.7n 0 5.75n {vdd} 15.7n {vdd} 15.75n 0 22.7n 0 22.75n {vdd})
+* SRCH (cycles 1, 3, 5, 6), WR (cycles 2, 4, 7), DA: 1 for cycle 2, 0 for cycle 4, 1 for cycle 7
+VSR srs 0 pwl(0 {vdd} 5.7n {vdd} 5.75n 0 10.7n 0 10.75n {vdd} 15.7n {vdd} 15.75n 0 19.7n 0 19.75n {vdd} 25.7n {vdd} 25.75n 0)
+VWR wrs 0 pwl(0 0 5.7n 0 5.75n {vdd} 10.7n {vdd} 10.75n 0 15.7n 0 15.75n {vdd} 19.7n {vdd} 19.75n 0 25.7n 0 25.75n {vdd})
+VDA das 0 pwl(0 0 5.7n 0 5.75n {vdd} 15.7n {vdd} 15.75n 0 25.7n 0 25.75n {vdd})
+* column 0's key: 1 in cycles 1 and 3, 0 in cycle 5, 1 in cycle 6; both low in writes
+VSI sis 0 pwl(0 {vdd} 5.52n {vdd} 5.57n 0 10.52n 0 10.57n {vdd} 15.52n {vdd} 15.57n 0 22.52n 0 22.57n {vdd} 25.52n {vdd} 25.57n 0)
+VSBI sbis 0 pwl(0 0 19.52n 0 19.57n {vdd} 22.52n {vdd} 22.57n 0)
 RSR srs sri 50
 RWR wrs wri 50
 RDA das dai 50
+RSI sis sii 50
+RSBI sbis sbii 50
 XBSR srch sri vdd vss sg13g2_buf_1
 XBWR wr wri vdd vss sg13g2_buf_1
 XBDA da dai vdd vss sg13g2_buf_1
+XBSI sli0 sii vdd vss sg13g2_buf_1
+XBSBI slbi0 sbii vdd vss sg13g2_buf_1
 XBDB db da vdd vss sg13g2_inv_1
 XTHI hi vdd vss sg13g2_tiehi
 XTLO lo vdd vss sg13g2_tielo
 
 XPG clk srch wr sae pre_n sen wen dli vdd vss phase_gen
 
-* strobe: the delay line at CODE = 8 and the SAE buffer (18 amplifiers + wire, ~90 fF estimate)
-XDL dli saeo lo lo lo hi ibias vdd vss dly_line
+* strobe: the delay line at CODE = 15 and the SAE buffer (18 amplifiers + wire, ~90 fF estimate)
+XDL dli saeo hi hi hi hi ibias vdd vss dly_line
 XSB sae saeo vdd vss sg13g2_buf_8
 CSAE sae 0 90f
 
@@ -62,7 +85,7 @@ CPRW pre_n 0 13f
 
 * SEN: 16 columns x 7 um of wire, one full sl_drv and 15 with lumped lines
 CSENW sen 0 22f
-XSL0 hi lo sen sl0 slb0 vdd vss sl_drv
+XSL0 sli0 slbi0 sen sl0 slb0 vdd vss sl_drv
 * SL0 ladder to the far row: 3 sections of 6 rows (21 um: 10 ohm, 4.2 fF each) + 6 compare gates each
 RS1 sl0 sla 10
 RS2 sla slb_ 10
@@ -426,7 +449,7 @@ CBX15bb bx15bb 0 20f
 .control
 set num_threads=1
 save clk sen pre_n dli wen sae slfar wlfar bla_f blab_f q qb vdd
-tran 5p 27n
+tran 5p 30n
 meas tran vtop avg v(vdd) from=2n to=3n
 let vh = vtop/2
 let ok = 1
@@ -445,10 +468,10 @@ end
 let clk_to_sen_ps = (ts1 - tc1)*1e12
 let clk_to_dli_ps = (td1 - tc1)*1e12
 let sl_far_ps = (tsl - ts1)*1e12
-* overlap at each rising and falling edge of cycles 1..6: PRE_N low while SEN high
+* overlap at each rising and falling edge of cycles 1..7: PRE_N low while SEN high
 let ov = -1e-6
 let k = 1
-while k <= 6
+while k <= 7
   let tr = -1
   let tpr = -1
   let tsr = -1
@@ -475,13 +498,13 @@ while k <= 6
   let k = k + 1
 end
 let phase_overlap_ps = ov*1e12
-* WEN in cycles 2 (200 MHz), 4 and 6 (333 MHz)
+* WEN in cycles 2 (200 MHz), 4 and 7 (333 MHz)
 let wmin = 1
 let wend = 0
 let wmarg = 1
 let wlt = 0
 let blt = 0
-foreach c 2 4 6
+foreach c 2 4 7
   let tw = -1
   let twr = -1
   let twf = -1
@@ -528,7 +551,7 @@ end
 let wf = 0
 meas tran q2 find v(q) at=12n
 meas tran q4 find v(q) at=20.9n
-meas tran q6 find v(q) at=26.9n
+meas tran q6 find v(q) at=29.9n
 if q2 < vh
   let wf = wf + 1
 end
@@ -538,6 +561,16 @@ end
 if q6 < vh
   let wf = wf + 1
 end
+* column 0's far SL from the CLK fall that ends cycle 5 (333 MHz) to the rise of cycle 6
+let tg0 = -1
+let tg1 = -1
+meas tran tg0 when v(clk)=$&vh fall=5
+meas tran tg1 when v(clk)=$&vh rise=6
+if tg0 <= 0 | tg1 <= tg0
+  let ok = 0
+end
+meas tran slg max v(slfar) from=$&tg0 to=$&tg1
+let sl_glitch_mv = slg*1e3
 let wen_width_ps = wmin*1e12
 let wen_end_ps = wend*1e12
 let wen_margin_333_ps = wmarg*1e12
@@ -555,6 +588,7 @@ echo "wen_margin_333_ps = $&wen_margin_333_ps"
 echo "wl_ps = $&wl_ps"
 echo "bl_ps = $&bl_ps"
 echo "write_fail = $&write_fail"
+echo "sl_glitch_mv = $&sl_glitch_mv"
 echo "meas_ok = $&meas_ok"
 .endc
 .end
