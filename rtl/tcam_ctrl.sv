@@ -24,7 +24,7 @@
 //
 // SAR (earliest code at which MISS_R reads miss), MSB first, each trial two cycles:
 //   r = 0; for b = 3..0 { t = r | 1<<b; search at CODE = t; if MISS_R reads match: r = t }
-//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 2 (two
+//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 6 (six
 //   steps past the earliest resolving code, see GUARD below), and a confirming search, which
 //   needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1 there raises CODE by one and confirms again, at
 //   most twice and never past 15; MATCH_R = 0 fails at once (a later code only loses match).
@@ -80,15 +80,13 @@ module tcam_ctrl (
     localparam logic [3:0]  CODE_RST  = 4'd8;   // the fixed mid-code, also the first trial
     localparam logic [3:0]  CODE_SAFE = 4'd15;  // latest strobe: the safe side for a miss
     localparam logic [1:0]  RETRY_MAX = 2'd2;
-    // Guard codes added to the SAR's earliest resolving code before the confirmation. The
-    // StrongARM integrates for a while after its strobe, and the compensation of its kick bumps
-    // the matchline at the strobe itself, so the miss replica resolves at a code where a real
-    // one-bit miss is still close to VREF at the strobe instant (schematic macro deck at tt,
-    // 333 MHz, delay line then at 20 uA: code 1, the worst one-bit miss 7 mV below VREF at the
-    // strobe, flags still right). Two steps (about 120 ps at the designed 10 uA) gave miss margins
-    // of 199 mV or more at six corners but 114.9 mV at ss_hot (sign-off run of commit 5a6e404,
-    // against 120): not yet sized for the specification there, nor for drift after power-up.
-    localparam logic [4:0]  GUARD     = 5'd2;
+    // Guard codes after the SAR's earliest resolving code. The miss replica resolves while a real
+    // one-bit miss is still near VREF, because the amplifier integrates after its strobe, and a
+    // die calibrated at -40 C and 1.32 V must still strobe late enough at 125 C and 1.08 V with
+    // its code held. The earliest code moves by 6 over that drift at the ss and ff processes
+    // (benches/cal_range.sp, schematic: ss 4 to 10, ff 2 to 8), so six guard codes; the drift
+    // bench holds the margin that remains.
+    localparam logic [4:0]  GUARD     = 5'd6;
 
     typedef enum logic [2:0] {
         S_W16,    // write the match replica (row 16) with KCAL

@@ -69,7 +69,7 @@ module tb_cal;
             code = 15; err = 1; edges = 13;
             return;
         end
-        c = (r + 1 + 2 > 15) ? 15 : r + 1 + 2;   // two guard codes past the earliest
+        c = (r + 1 + 6 > 15) ? 15 : r + 1 + 6;   // six guard codes past the earliest
         tries = 0; confirms = 0;
         forever begin
             bit miss_reads_match;
@@ -192,31 +192,31 @@ module tb_cal;
     endtask
 
     initial begin
-        // Hand table: code = min(max(T, 1) + 2, 15) for T = 0..15 (code 0 is never tested; two
+        // Hand table: code = min(max(T, 1) + 6, 15) for T = 0..15 (code 0 is never tested; six
         // guard codes), T = 16 fails.
         for (int t = 0; t <= 16; t++)
-            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 2 > 15 ? 15 : ((t == 0) ? 1 : t) + 2), t == 16);
+            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 6 > 15 ? 15 : ((t == 0) ? 1 : t) + 6), t == 16);
         // Confirmation retries: the miss replica still reads match at 1, 2 or 3 confirmations.
-        run_case("retry once", 5, 1, 16, 8, 0);
-        run_case("retry twice", 5, 2, 16, 9, 0);
-        run_case("retries exhausted", 5, 3, 16, 15, 1);
-        run_case("retry stops at 15", 12, 2, 16, 15, 1);
-        run_case("retry reaches 15", 12, 1, 16, 15, 0);
-        run_case("no retry past 15", 13, 1, 16, 15, 1);
+        run_case("retry once", 3, 1, 16, 10, 0);
+        run_case("retry twice", 3, 2, 16, 11, 0);
+        run_case("retries exhausted", 3, 3, 16, 15, 1);
+        run_case("retry stops at 15", 8, 2, 16, 15, 1);
+        run_case("retry reaches 15", 8, 1, 16, 15, 0);
+        run_case("no retry past 15", 9, 1, 16, 15, 1);
         // Match replica failures: at the first confirmation, and after a retry.
-        run_case("match fails", 5, 0, 5, 15, 1);
-        run_case("match fails on retry", 5, 1, 6, 15, 1);
-        run_case("match holds to 13", 10, 0, 13, 12, 0);
+        run_case("match fails", 3, 0, 9, 15, 1);
+        run_case("match fails on retry", 3, 1, 10, 15, 1);
+        run_case("match holds below its failure code", 4, 0, 11, 10, 0);
         // The flags arrive late in the cycle (4.5 ns after the edge): still read right.
         rep.flag_delay = 4.5;
-        run_case("late flags", 9, 0, 16, 11, 0);
+        run_case("late flags", 5, 0, 16, 11, 0);
         rep.flag_delay = 2.5;
         // Code override: confirmed, the miss replica unresolved, the match replica drooped.
         run_override("override confirmed", 6, 16, 9);
         run_override("override early", 6, 16, 4);
         run_override("override drooped", 6, 8, 12);
         // After an override the next reset calibrates again.
-        run_case("sweep after override", 7, 0, 16, 9, 0);
+        run_case("sweep after override", 7, 0, 16, 13, 0);
 
         $display("tb_cal: %0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);

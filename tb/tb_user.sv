@@ -77,7 +77,7 @@ module tb_user;
         check({tag, ": ROWSEL one-hot or zero"}, $countones(ROWSEL) == (e_wr ? 1 : 0));
         check({tag, ": SRCH"}, SRCH === e_srch);
         check({tag, ": WR"}, WR === e_wr);
-        check({tag, ": CODE holds"}, CODE === 4'd9 && CAL_DONE === 1'b1 && CAL_ERR === 1'b0);
+        check({tag, ": CODE holds"}, CODE === 4'd13 && CAL_DONE === 1'b1 && CAL_ERR === 1'b0);
         // Park the inputs idle for the next cycle's falling edge, unless the next call sets them.
         SE = 1'b0; WE = 1'b0;
     endtask
@@ -90,7 +90,7 @@ module tb_user;
         repeat (2) @(posedge CLK);
         #1.0 RST_N = 1'b1;
         wait (CAL_DONE === 1'b1);
-        check("calibrated to 9 (threshold 7, two guard codes)", CODE === 4'd9 && CAL_ERR === 1'b0);
+        check("calibrated to 13 (threshold 7, six guard codes)", CODE === 4'd13 && CAL_ERR === 1'b0);
         @(posedge CLK);
         watch = 1'b1;
         // writes to every row: 1, 0 and X bits
