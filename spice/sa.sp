@@ -34,6 +34,9 @@ XMIN   Q    INN  TAIL VSS sg13_lv_nmos w=3.4u  l=0.35u ng=1  ; input INN (refere
 * that the input device's channel draws as its source falls at the strobe. W = 0.8 um x 0.5 um
 * nulls the systematic offset at tt (about -52 mV per um of W, sa_offset at tt).
 * The one on INN keeps the pair symmetric and cancels the same draw on the shared reference.
+* Most of its charge reaches the ML before SAE crosses the tail's threshold (kick_pre_mv, 22 to
+* 46 mV). It stays on SAE itself: driven later (through two inverters or a transmission gate) it
+* missed the integration and the systematic offset rose to +17 to +44 mV.
 XMKIP  SAE  INP  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INP
 XMKIN  SAE  INN  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INN
 * cross-coupled NMOS: 1.2 um2 for offset (above); L = 0.3 so that the 2 nm L draw is 0.7%
@@ -43,10 +46,12 @@ XMNN   OP   ON   Q    VSS sg13_lv_nmos w=4.0u  l=0.30u ng=1  ; latch NMOS, OP si
 * (to about 0.6 V at ss_hot), which drives the latch NMOS harder: faster regeneration
 XMPP   ON   OP   VDD  VDD sg13_lv_pmos w=2.0u  l=0.15u ng=1  ; latch PMOS, ON side
 XMPN   OP   ON   VDD  VDD sg13_lv_pmos w=2.0u  l=0.15u ng=1  ; latch PMOS, OP side
-* reset PMOS: restore ON, OP (and through the latch NMOS, P, Q) within the low half of SAE;
-* small, as their drains load the latch. ion 121 uA/um (pmos ss_hot 0.13)
-XMRON  ON   SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset ON
-XMROP  OP   SAE  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  ; reset OP
+* reset PMOS: restore ON, OP and, through the latch NMOS, P, Q and TAIL (about 80 fF on the side
+* that decided low) within SAE's low time in the macro at 333 MHz, ss_hot (1.63 ns at 50 %, edges
+* of 240 ps). 0.3 um left 0.32 V and the amplifier repeated its last decision; 0.6 um still left
+* 5 mV of memory (offset_hyst_mv); 1.0 um leaves about 1 mV for 4 ps of resolve time (sa_offset)
+XMRON  ON   SAE  VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; reset ON
+XMROP  OP   SAE  VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1  ; reset OP
 * ---- output latch: ON low (INP > INN) sets FLAG, OP low resets it. The set edge comes from a
 * PMOS driven by ON itself (no gate between), the reset edge through one inverter on OP and an
 * NMOS; each driver cuts the keeper that would fight it (gated keepers), so FLAG is held by a
