@@ -30,7 +30,6 @@ COLD = {"temp": -40, "vdd": 1.32}
 HOT = {"temp": 125, "vdd": 1.08}
 CAL_CYCLES_RUN = 20            # reset 3, SAR and confirmation 15, two spare
 TCLK = 5e-9
-KIT_CELLS = ("sg13g2_buf_2",)  # used by tcam_ctrl_io, not by any listed leaf cell
 RUN_MINUTES = 40
 
 VECTORS = (["v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_err)", "v(vsup)", "v(vpwr)", "i(vsup)",
@@ -72,11 +71,14 @@ def header_models(header):
     return "\n".join(keep)
 
 
-def kit_cells():
+def kit_cells(deck, netlist):
+    """The kit cells that the levels above the leaf blocks use and the netlist does not define."""
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = lib.read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    used = sorted(set(re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*$", deck, re.M | re.I)) - defined)
     out = []
-    for cell in KIT_CELLS:
+    for cell in used:
         m = re.search(rf"^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
         if not m:
             raise BenchError(f"{cell} not found in {lib}")
@@ -98,17 +100,18 @@ def wrap(head, items, width=100):
 
 def deck_text(point, header, netlist, tstop, ovr_code, ref_shift):
     ovr_en = 0 if ovr_code is None else 1
+    rig = inline(ROOT / "benches" / "rig.inc")
     return "\n".join([
         f"Doltag drift: {point['temp']} C, {point['vdd']} V, override {ovr_en}",
         header_models(header),
         f".temp {point['temp']}",
         f".param vdd={point['vdd']}",
         f".include {netlist}",
-        kit_cells(),
+        kit_cells(rig, netlist),
         f".param tclk={TCLK} droop=0 ibias=10e-6 ovr_en={ovr_en} ovr_code={ovr_code or 0}",
         f".param ref_shift={ref_shift}",
         inline(ROOT / "benches" / "drift_stim.inc"),
-        inline(ROOT / "benches" / "rig.inc"),
+        rig,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -1,32 +1,58 @@
-* sa_offset: the sense amplifier alone, with its real load and ML-like input
-* Figures (schematic or extracted row, as signoff supplies the cells):
-*   offset_mv    INP - INN at which FLAG flips (positive: INP must exceed INN by that much to
-*                read match), by bisection at the real rows' reference VREF = vdd - 0.25 V,
-*                one strobe after a strobe that set FLAG = 0
-*   offset_hyst_mv  the same after a strobe that set FLAG = 1, less offset_mv (the memory of
-*                the previous decision left in the amplifier, e.g. state-dependent loads)
+* sa_offset: the sense amplifier inside the drawn row, ML driven through its port
+* Figures (the extracted row, as signoff supplies it):
+*   offset_mv       ML - REF at which FLAG flips (positive: ML must exceed REF by that much to
+*                   read match), by bisection within +-200 mV at the real rows' reference
+*                   VREF = vdd - 0.25 V, one strobe cycle after a strobe that set FLAG = 0
+*   offset_hyst_mv  the same after a strobe that set FLAG = 1, less offset_mv
+*   mem_wrong       trials with 120 mV in, at VREF, VREF_LO and VREF_HI, after a decision of the
+*                   other sign, in which the amplifier repeats that decision (6 trials)
+*   reset_left_mv   the most that ON or OP is still below the supply when the strobe of those
+*                   trials starts (SAE at 10 % of vdd)
 *   flag_glitch_mv  the largest move of FLAG away from its held value when a strobe with 120 mV
-*                in repeats the previous decision (both signs)
-*   kick_mv      largest disturbance the strobe puts on the ML-like input while SAE is high
-*                (the evaluation, where it moves the decision), with the ML source impedance
-*                of a held ML (keeper only, 100 kOhm)
-*   kick_reset_mv  the same in the 0.6 ns after SAE falls (after the decision is latched)
-*   resolve_ps   SAE 50% to FLAG 50% with 120 mV in, at VREF, the slower of both signs
-*   resolve_lo_ps, resolve_hi_ps  the same at the replica references VREF_LO = VREF - 0.2 V and
-*                VREF_HI = VREF + 0.145 V (INP clipped at vdd)
-* Bench parts (plain R and C, not IP): supply through 1 Ohm; SAE from a 50 ps edge through
-* 200 Ohm; INP from a source through R_ML into 45 fF (13 fF ML wire estimate plus 16 cells' and
-* ml_pre's drains); INN from the reference through 1 kOhm into 2 pF, the macro's decoupling.
+*                   in repeats the previous decision (both signs)
+*   vt_tail_mv      the tail NMOS's threshold as the macro's post-processing takes it: constant
+*                   current (100 nA x W/L, VDS = vdd) of a 1 um probe at L = 0.13 um, as in
+*                   gmid_corners.csv (the 2 um tail itself sits 8 to 13 mV lower). The instant
+*                   SAE crosses it is where the amplifier starts to sample
+*   kick_pre_mv     largest move of a held ML (keeper only, 100 kOhm) from the strobe's start
+*                   until SAE crosses vt_tail_mv (in the margin that the macro reads there)
+*   kick_mv         the same from that instant while SAE is high
+*   kick_reset_mv   the same in the 0.6 ns after SAE falls
+*   resolve_ps      SAE 50% to FLAG 50% with 120 mV in, at VREF, the slower of both signs
+*   resolve_lo_ps, resolve_hi_ps  the same at VREF_LO = VREF - 0.2 V and VREF_HI = VREF + 0.145 V
+*                   (INP clipped at vdd)
+* Every trial strobe follows a preset strobe by one cycle of SAE as the macro gives it at the
+* amplifiers (schematic, macro deck at ss_hot and 333 MHz, the shortest low time over the user
+* searches): tsh high and tsl low at 50 %, 10-90 % edges ter and tef, lowest level vsl. A reset
+* left unfinished then shows as memory, as it did in the macro.
+* The amplifier is the one in tcam_row (its extraction): the row's 16 cells hold their power-up
+* state with WL, SL and SLB low and the bit lines high, PRE_N is high, so the ML carries its own
+* wiring, the cells' drains and ml_pre with its keeper. The keeper's current through R_ML moves
+* the ML from its source by a few mV, so the offset is read as ML minus REF at the node, just
+* before the trial strobe of the last bisection step.
+* Bench parts (plain R and C, not IP): supply through 1 Ohm; SAE from that waveform through
+* 200 Ohm; the ML from a source through R_ML; REF from the reference through 1 kOhm into 2 pF,
+* the macro's decoupling.
 * vdd comes from signoff; run alone, add `.param vdd=1.2` and the models.
 
-.param vroff = 0.25
-.param vdif = 0
-.param vpre = -0.1
-.param rml = 5k
-.param tst = 6n
+.param vroff   = 0.25
+.param vdif    = 0
+.param vpre    = -0.1
+.param rml     = 5k
 .param inpflat = 0
-.param vtop = {vdd}
-.csparam vdd = {vdd}
+.param vtop    = {vdd}
+.param tpre    = 2n
+.param tsh     = 1.37n
+.param tsl     = 1.627n
+.param ter     = 245p
+.param tef     = 242p
+.param vsl     = 0
+.param tst     = {tpre + tsh + tsl}
+.csparam vdd   = {vdd}
+.csparam tpre  = {tpre}
+.csparam tsh   = {tsh}
+.csparam tsl   = {tsl}
+.csparam ter   = {ter}
 
 * supply: ramp from 0, then held; 1 Ohm source impedance
 VSUP vsup 0 PWL(0 0 1n {vdd})
@@ -39,34 +65,63 @@ VREF vrs 0 {vdd - vroff}
 RREF vrs INN 1k
 CREF INN 0 2p
 
-* ML-like input: the preset difference vpre until 3.2 ns, then the trial difference vdif;
-* inpflat = 1 starts it at its value (a held ML, whose slow source must not drift at the strobe)
-VINP vip 0 PWL(0 {inpflat * min(vdd - vroff + vpre, vtop)} 1n {min(vdd - vroff + vpre, vtop)} 3.2n {min(vdd - vroff + vpre, vtop)}
-+ 3.25n {min(vdd - vroff + vdif, vtop)})
+* ML-like input: the preset difference vpre, then the trial difference vdif from 0.3 ns before
+* the preset strobe ends (the macro precharges the ML while SAE is still high); inpflat = 1
+* starts it at its value (a held ML, whose slow source must not drift at the strobe)
+.param tsw = {tpre + tsh - 0.3n}
+VINP vip 0 PWL(0 {inpflat * min(vdd - vroff + vpre, vtop)} 1n {min(vdd - vroff + vpre, vtop)}
++ {tsw} {min(vdd - vroff + vpre, vtop)} {tsw + 50p} {min(vdd - vroff + vdif, vtop)})
 RML vip INP {rml}
-CML INP 0 45f
 
-* strobe: a preset strobe at 2 ns, the trial strobe at tst (6 ns), 1 ns high, 50 ps edges
-VSAE vsae 0 PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 {tst} 0 {tst + 50p} {vdd} {tst + 1n} {vdd}
-+ {tst + 1.05n} 0)
+* strobe: the preset strobe at tpre, the trial strobe at tst, each tsh high at 50 %; a 10-90 %
+* edge is 0.8 of the ramp
+VSAE vsae 0 PWL(0 {vsl} {tpre - 0.625 * ter} {vsl} {tpre + 0.625 * ter} {vdd}
++ {tpre + tsh - 0.625 * tef} {vdd} {tpre + tsh + 0.625 * tef} {vsl}
++ {tst - 0.625 * ter} {vsl} {tst + 0.625 * ter} {vdd}
++ {tst + tsh - 0.625 * tef} {vdd} {tst + tsh + 0.625 * tef} {vsl})
 RSAE vsae SAE 200
 
-XSA INP INN SAE FLAG VDD VSS sa
+* the row: bit lines BLA, BLAB, BLB, BLBB high; WL, SL and SLB low; PRE_N high. Its supply node
+* is VPWR: ngspice's numparam reads a node named like a .param (VDD) as {vdd} on an instance line
+* of over 100 nodes, as tcam_row's is.
+RSUPR vsup VPWR 1
+XROW VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VPWR SAE INN INP
++ FLAG VPWR VSS tcam_row
 * FLAG's load: the pin wire (about 10 fF) and one kit buffer input
 CFLAG FLAG 0 10f
 XBUF FLAGO FLAG VDD VSS sg13g2_buf_1
 CBUF FLAGO 0 2f
 
+* tail threshold probe, on its own sources
+VTG tg 0 0
+VTD td 0 {vdd}
+XMVT td tg 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(flag) v(inp) v(inn) v(sae)
+save v(flag) v(inp) v(inn) v(sae) v(xrow.xsa_on) v(xrow.xsa_op) i(vtd) v(tg)
 * every vector the search updates lives in the const plot, made before the first run
-let lo = -0.1
-let hi = 0.1
-let mid = 0
 let ok = 1
+let okm = 1
+let okr = 1
 let half = vdd / 2
+let tst = tpre + tsh + tsl
+let tread = tst + tsh - 50p
+let tsa = tst - 0.5 * ter
+let tsr = tst - 0.625 * ter - 50p
+let shift = 0
+let tgl = tst - 0.1n
+let tgh = tst + tsh + 0.2n
+let tend = tst + tsh + 0.3n
+let lo = -0.2
+let hi = 0.2
+let fp = 0
+let mid = 0
 let k = 0
 let j = 0
 let res = vector(6)
@@ -77,55 +132,74 @@ let roff[2] = 0.105
 let sgn = vector(2)
 let sgn[0] = 0.12
 let sgn[1] = -0.12
+let wrong = 0
+let left = -1
+let kickp = 0
 let kick = 0
 let glitch = 0
 let kickr = 0
 let ix = 0
 let i2 = 0
-
-* ---- offset: check both ends, then bisect; FLAG preset to 0 (then to 1) by a strobe at -+100 mV
+let k2 = 0
+let v10 = 0.1 * vdd
+let vtail = 0
 let pre = vector(2)
 let pre[0] = -0.1
 let pre[1] = 0.1
 let offs = vector(2)
 let ip = 0
+let t0k = 12n - 0.625 * ter - 50p
+let tfk = 12n + tsh
+let trk = tfk + 0.6n
+let tek = trk + 0.1n
+
+* ---- tail threshold: the gate voltage at 100 nA x W/L with the drain at vdd
+dc vtg 0 $&vdd 0.001
+let vtt = -1
+meas dc vtt find v(tg) when i(vtd)=-7.6923e-7
+if vtt < 0
+  let const.ok = 0
+end
+let const.vtail = vtt
+
+* ---- offset: check both ends, then bisect; FLAG preset to 0 (then to 1) by a strobe at -+100 mV
 while const.ip < 2
   let const.ix = const.ip
   let pv = const.pre[const.ix]
   alterparam rml = 5k
   alterparam vpre = $&pv
-  alterparam vdif = 0.1
+  alterparam vdif = 0.2
   reset
-  tran 2p 7n
+  tran 2p $&const.tend
   let fl = -1
-  meas tran fl find v(flag) at=6.95n
+  meas tran fl find v(flag) at=$&const.tread
   if fl < const.half
-    echo "sa_offset: FLAG stays 0 at +100 mV: offset out of range"
+    echo "sa_offset: FLAG stays 0 at +200 mV: offset out of range"
     let const.ok = 0
   end
-  alterparam vdif = -0.1
+  alterparam vdif = -0.2
   reset
-  tran 2p 7n
+  tran 2p $&const.tend
   let fl = -1
-  meas tran fl find v(flag) at=6.95n
+  meas tran fl find v(flag) at=$&const.tread
   if fl > const.half
-    echo "sa_offset: FLAG reads 1 at -100 mV: offset out of range"
+    echo "sa_offset: FLAG reads 1 at -200 mV: offset out of range"
     let const.ok = 0
   end
   if fl < -0.5
     let const.ok = 0
   end
-  let const.lo = -0.1
-  let const.hi = 0.1
+  let const.lo = -0.2
+  let const.hi = 0.2
   let const.k = 0
-  while const.k < 10
+  while const.k < 11
     let const.mid = (const.lo + const.hi) / 2
     let tmp = const.mid
     alterparam vdif = $&tmp
     reset
-    tran 2p 7n
+    tran 2p $&const.tend
     let fl = -1
-    meas tran fl find v(flag) at=6.95n
+    meas tran fl find v(flag) at=$&const.tread
     if fl < -0.5
       let const.ok = 0
     end
@@ -134,9 +208,17 @@ while const.ip < 2
     else
       let const.lo = const.mid
     end
+    let dn = -9
+    meas tran dn find v(inp) at=$&const.tsr
+    let dr = -9
+    meas tran dr find v(inn) at=$&const.tsr
+    if dn < -1 or dr < -1
+      let const.ok = 0
+    end
+    let const.shift = dn - dr - const.mid
     let const.k = const.k + 1
   end
-  let const.offs[const.ix] = (const.lo + const.hi) / 2
+  let const.offs[const.ix] = (const.lo + const.hi) / 2 + const.shift
   let const.ip = const.ip + 1
 end
 
@@ -148,16 +230,16 @@ while const.j < 2
   alterparam vpre = $&sv
   alterparam vdif = $&sv
   reset
-  tran 2p 7.2n
+  tran 2p $&const.tend
   let gmin = -1
   let gmax = -1
-  meas tran gmin min v(flag) from=5.9n to=7.2n
-  meas tran gmax max v(flag) from=5.9n to=7.2n
+  meas tran gmin min v(flag) from=$&const.tgl to=$&const.tgh
+  meas tran gmax max v(flag) from=$&const.tgl to=$&const.tgh
   if gmin < -0.5
-    let const.ok = 0
+    let const.okm = 0
   end
   if gmax < -0.5
-    let const.ok = 0
+    let const.okm = 0
   end
   if const.j = 0
     let g = const.vdd - gmin
@@ -170,38 +252,84 @@ while const.j < 2
   let const.j = const.j + 1
 end
 
-* ---- resolve time at VREF, VREF_LO and VREF_HI, both signs, FLAG preset to the other side
+* ---- memory and resolve time at VREF, VREF_LO and VREF_HI, both signs, FLAG preset to the
+* other side one cycle before
 let const.j = 0
 while const.j < 3
   let const.ix = const.j
   let rv = const.roff[const.ix]
   alterparam vroff = $&rv
-  alterparam vpre = -0.12
-  alterparam vdif = 0.12
-  reset
-  tran 2p 7.2n
-  let tr = -1
-  meas tran tr trig v(sae) val=$&const.half rise=2 targ v(flag) val=$&const.half td=5.9n rise=1
-  if tr < 0
-    let const.ok = 0
+  let const.k2 = 0
+  while const.k2 < 2
+    let const.i2 = 2 * const.ix + const.k2
+    let sv = const.sgn[const.k2]
+    let sn = -1 * sv
+    alterparam vpre = $&sn
+    alterparam vdif = $&sv
+    reset
+    tran 2p $&const.tend
+    let fl = -1
+    let a1 = -1
+    let a2 = -1
+    let tr = -1
+    meas tran fl find v(flag) at=$&const.tread
+    meas tran fp find v(flag) at=$&const.tsa
+    meas tran a1 find v(xrow.xsa_on) when v(sae)=$&const.v10 rise=2
+    meas tran a2 find v(xrow.xsa_op) when v(sae)=$&const.v10 rise=2
+    if fl < -0.5
+      let const.okm = 0
+    end
+    if fp < -0.5
+      let const.okm = 0
+    end
+    if a1 < -0.5
+      let const.okm = 0
+    end
+    if a2 < -0.5
+      let const.okm = 0
+    end
+    if const.vdd - a1 > const.left
+      let const.left = const.vdd - a1
+    end
+    if const.vdd - a2 > const.left
+      let const.left = const.vdd - a2
+    end
+    if const.k2 = 0
+      if fl < const.half
+        let const.wrong = const.wrong + 1
+        let const.okr = 0
+      else
+        if fp < const.half
+          meas tran tr trig v(sae) val=$&const.half rise=2 targ v(flag) val=$&const.half td=$&const.tsa rise=1
+        else
+          let const.okr = 0
+        end
+      end
+    else
+      if fl > const.half
+        let const.wrong = const.wrong + 1
+        let const.okr = 0
+      else
+        if fp > const.half
+          meas tran tr trig v(sae) val=$&const.half rise=2 targ v(flag) val=$&const.half td=$&const.tsa fall=1
+        else
+          let const.okr = 0
+        end
+      end
+    end
+    if const.okr > 0
+      if tr < 0
+        let const.okr = 0
+      end
+    end
+    let const.res[const.i2] = tr
+    let const.k2 = const.k2 + 1
   end
-  let const.i2 = 2 * const.ix
-  let const.res[const.i2] = tr
-  alterparam vpre = 0.12
-  alterparam vdif = -0.12
-  reset
-  tran 2p 7.2n
-  let tf = -1
-  meas tran tf trig v(sae) val=$&const.half rise=2 targ v(flag) val=$&const.half td=5.9n fall=1
-  if tf < 0
-    let const.ok = 0
-  end
-  let const.i2 = 2 * const.ix + 1
-  let const.res[const.i2] = tf
   let const.j = const.j + 1
 end
 
-* ---- kick: a held ML (100 kOhm source), 120 mV above and below VREF, strobe at 12 ns
+* ---- kick: a held ML (100 kOhm source), 120 mV above and below VREF, trial strobe at 12 ns;
+* split at the instant SAE crosses the tail threshold
 alterparam vroff = 0.25
 alterparam rml = 100k
 alterparam inpflat = 1
@@ -213,31 +341,37 @@ while const.j < 2
   alterparam vpre = $&sv
   alterparam vdif = $&sv
   reset
-  tran 2p 13.7n
+  tran 2p $&const.tek
+  let tvt = -1
+  meas tran tvt when v(sae)=$&const.vtail rise=2
+  if tvt < 0
+    let const.ok = 0
+    let tvt = const.t0k + 100p
+  end
   let v0 = -1
+  let pmin = -1
+  let pmax = -1
   let vmin = -1
   let vmax = -1
   let wmin = -1
   let wmax = -1
-  meas tran v0 find v(inp) at=11.95n
-  meas tran vmin min v(inp) from=11.95n to=13.0n
-  meas tran vmax max v(inp) from=11.95n to=13.0n
-  meas tran wmin min v(inp) from=13.0n to=13.6n
-  meas tran wmax max v(inp) from=13.0n to=13.6n
-  if v0 < -0.5
-    let const.ok = 0
+  meas tran v0 find v(inp) at=$&const.t0k
+  meas tran pmin min v(inp) from=$&const.t0k to=$&tvt
+  meas tran pmax max v(inp) from=$&const.t0k to=$&tvt
+  meas tran vmin min v(inp) from=$&tvt to=$&const.tfk
+  meas tran vmax max v(inp) from=$&tvt to=$&const.tfk
+  meas tran wmin min v(inp) from=$&const.tfk to=$&const.trk
+  meas tran wmax max v(inp) from=$&const.tfk to=$&const.trk
+  foreach x v0 pmin pmax vmin vmax wmin wmax
+    if $x < -0.5
+      let const.ok = 0
+    end
   end
-  if vmin < -0.5
-    let const.ok = 0
+  if v0 - pmin > const.kickp
+    let const.kickp = v0 - pmin
   end
-  if vmax < -0.5
-    let const.ok = 0
-  end
-  if wmin < -0.5
-    let const.ok = 0
-  end
-  if wmax < -0.5
-    let const.ok = 0
+  if pmax - v0 > const.kickp
+    let const.kickp = pmax - v0
   end
   if v0 - vmin > const.kick
     let const.kick = v0 - vmin
@@ -254,25 +388,41 @@ while const.j < 2
   let const.j = const.j + 1
 end
 
+if const.okm > 0
+  let mem_wrong = const.wrong
+  let reset_left_mv = 1000 * const.left
+  let flag_glitch_mv = 1000 * const.glitch
+  print mem_wrong
+  print reset_left_mv
+  print flag_glitch_mv
+else
+  echo "Error: sa_offset: a memory measurement failed; no memory figures"
+end
 if const.ok > 0
   let offset_mv = 1000 * const.offs[0]
   let offset_hyst_mv = 1000 * (const.offs[1] - const.offs[0])
-  let flag_glitch_mv = 1000 * const.glitch
+  let vt_tail_mv = 1000 * const.vtail
+  let kick_pre_mv = 1000 * const.kickp
   let kick_mv = 1000 * const.kick
   let kick_reset_mv = 1000 * const.kickr
+  print offset_mv
+  print offset_hyst_mv
+  print vt_tail_mv
+  print kick_pre_mv
+  print kick_mv
+  print kick_reset_mv
+else
+  echo "sa_offset: no offset or kick figures (offset out of range, or a measurement failed)"
+end
+if const.okr > 0
   let resolve_ps = 1e12 * vecmax(const.res[0,1])
   let resolve_lo_ps = 1e12 * vecmax(const.res[2,3])
   let resolve_hi_ps = 1e12 * vecmax(const.res[4,5])
-  print offset_mv
-  print offset_hyst_mv
-  print flag_glitch_mv
-  print kick_mv
-  print kick_reset_mv
   print resolve_ps
   print resolve_lo_ps
   print resolve_hi_ps
 else
-  echo "Error: sa_offset: a measurement failed; no figures"
+  echo "sa_offset: no resolve figures (a trial repeated its previous decision)"
 end
 .endc
 .end
