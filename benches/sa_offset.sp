@@ -102,6 +102,8 @@ VTD td 0 {vdd}
 XMVT td tg 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 .option method=gear reltol=1e-4
+* tran steps of at most 10 ps: against 2 ps, offset, hysteresis and resolve moved by 0.2 mV and
+* 0.2 ps at tt on the extraction, in 3.5 minutes against 8.5
 .control
 set num_threads=1
 save v(flag) v(inp) v(inn) v(sae) v(xrow.xsa_on) v(xrow.xsa_op) i(vtd) v(tg)
@@ -170,7 +172,7 @@ while const.ip < 2
   alterparam vpre = $&pv
   alterparam vdif = 0.2
   reset
-  tran 2p $&const.tend
+  tran 2p $&const.tend 0 10p
   let fl = -1
   meas tran fl find v(flag) at=$&const.tread
   if fl < const.half
@@ -179,7 +181,7 @@ while const.ip < 2
   end
   alterparam vdif = -0.2
   reset
-  tran 2p $&const.tend
+  tran 2p $&const.tend 0 10p
   let fl = -1
   meas tran fl find v(flag) at=$&const.tread
   if fl > const.half
@@ -197,7 +199,7 @@ while const.ip < 2
     let tmp = const.mid
     alterparam vdif = $&tmp
     reset
-    tran 2p $&const.tend
+    tran 2p $&const.tend 0 10p
     let fl = -1
     meas tran fl find v(flag) at=$&const.tread
     if fl < -0.5
@@ -230,7 +232,7 @@ while const.j < 2
   alterparam vpre = $&sv
   alterparam vdif = $&sv
   reset
-  tran 2p $&const.tend
+  tran 2p $&const.tend 0 10p
   let gmin = -1
   let gmax = -1
   meas tran gmin min v(flag) from=$&const.tgl to=$&const.tgh
@@ -267,7 +269,7 @@ while const.j < 3
     alterparam vpre = $&sn
     alterparam vdif = $&sv
     reset
-    tran 2p $&const.tend
+    tran 2p $&const.tend 0 10p
     let fl = -1
     let a1 = -1
     let a2 = -1
