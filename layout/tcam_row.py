@@ -40,7 +40,7 @@ DEVICES = {
     "XMT":    ("sa",        "n", 2.00, 0.13, "TAIL",  "SAE",   "VSS",  2),
     "XMIP":   ("sa",        "n", 3.40, 0.35, "P",     "INP",   "TAIL", 2),
     "XMIN":   ("sa",        "n", 3.40, 0.35, "Q",     "INN",   "TAIL", 2),
-    "XMKIP":  ("sa",        "n", 0.80, 0.50, "SAE",   "INP",   "SAE",  1),
+    "XMKIP":  ("sa",        "n", 0.30, 0.50, "SAE",   "INP",   "SAE",  1),
     "XMKIN":  ("sa",        "n", 0.80, 0.50, "SAE",   "INN",   "SAE",  1),
     "XMNP":   ("sa",        "n", 4.00, 0.30, "ON",    "OP",    "P",    4),
     "XMNN":   ("sa",        "n", 4.00, 0.30, "OP",    "ON",    "Q",    4),

@@ -31,13 +31,14 @@ XMIP   P    INP  TAIL VSS sg13_lv_nmos w=3.4u  l=0.35u ng=1  ; input INP (ML)
 XMIN   Q    INN  TAIL VSS sg13_lv_nmos w=3.4u  l=0.35u ng=1  ; input INN (reference)
 * kick compensation: an NMOS gate on each input, source and drain on SAE. While SAE is low its
 * channel holds Cox W L (Vin - VT); SAE rising empties it into the input, returning the charge
-* that the input device's channel draws as its source falls at the strobe. W = 0.8 um x 0.5 um
-* nulls the systematic offset at tt (about -52 mV per um of W, sa_offset at tt).
-* The one on INN keeps the pair symmetric and cancels the same draw on the shared reference.
+* that the input device's channel draws as its source falls at the strobe. The one on INN
+* (0.8 um) cancels the same draw on the shared reference.
 * Most of its charge reaches the ML before SAE crosses the tail's threshold (kick_pre_mv, 22 to
 * 46 mV). It stays on SAE itself: driven later (through two inverters or a transmission gate) it
 * missed the integration and the systematic offset rose to +17 to +44 mV.
-XMKIP  SAE  INP  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INP
+* On the extracted row the ML carries less than the 45 fF the schematic bench assumed, so 0.8 um
+* over-compensated: offset -27.9 mV at tt (sa_offset, extraction); 0.45 um -16.4, 0.3 um -12.0.
+XMKIP  SAE  INP  SAE  VSS sg13_lv_nmos w=0.3u  l=0.5u  ng=1  ; kick compensation on INP
 XMKIN  SAE  INN  SAE  VSS sg13_lv_nmos w=0.8u  l=0.5u  ng=1  ; kick compensation on INN
 * cross-coupled NMOS: 1.2 um2 for offset (above); L = 0.3 so that the 2 nm L draw is 0.7%
 XMNP   ON   OP   P    VSS sg13_lv_nmos w=4.0u  l=0.30u ng=1  ; latch NMOS, ON side
