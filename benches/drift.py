@@ -76,7 +76,11 @@ def kit_cells(deck, netlist):
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = lib.read_text()
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    used = sorted(set(re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*$", deck, re.M | re.I)) - defined)
+    used = set()
+    for line in deck.splitlines():
+        if line[:1] in "xX":
+            used.update(re.findall(r"\b(sg13g2_[a-z0-9_]+)\b", line.split("$")[0], re.I))
+    used = sorted(used - defined)
     out = []
     for cell in used:
         m = re.search(rf"^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
