@@ -98,10 +98,11 @@ def gen_top():
     L.append("XPG CLK SRCH WR SAE PRE_N SEN WEN DLI VPWR VSS phase_gen")
     L.append("* strobe: delay line, then one buffer depth to all 18 amplifiers")
     L.append("XDLY DLI SAE_RAW C0 C1 C2 C3 IBIAS VPWR VSS dly_line")
-    L.append("* sg13g2_buf_16: 18 amplifier strobe inputs, their extracted wiring and the spine, one")
-    L.append("* matched depth for rows and replicas (a buf_8 gave SAE a 520 ps edge, 10 to 90 %, at ss_hot")
-    L.append("* on the extraction)")
-    L.append("XSAEBUF SAE SAE_RAW VPWR VSS sg13g2_buf_16")
+    L.append("* two sg13g2_buf_16 in parallel: 18 amplifier strobe inputs, their extracted wiring and the")
+    L.append("* spine (about 350 fF), one matched depth for rows and replicas. At ss_hot on the extraction")
+    L.append("* a buf_8 gave SAE a 520 ps edge (10 to 90 %), one buf_16 264 ps.")
+    L.append("XSAEBUF0 SAE SAE_RAW VPWR VSS sg13g2_buf_16")
+    L.append("XSAEBUF1 SAE SAE_RAW VPWR VSS sg13g2_buf_16")
     for b in range(BITS):
         L.append(f"XSL{b} SLI{b} SLBI{b} SEN SL{b} SLB{b} VPWR VSS sl_drv")
     for b in range(BITS):
