@@ -24,8 +24,8 @@
 //
 // SAR (earliest code at which MISS_R reads miss), MSB first, each trial two cycles:
 //   r = 0; for b = 3..0 { t = r | 1<<b; search at CODE = t; if MISS_R reads match: r = t }
-//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 6 (six
-//   steps past the earliest resolving code, see GUARD below), and a confirming search, which
+//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 10
+//   (ten steps past the earliest resolving code, see GUARD below), and a confirming search, which
 //   needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1 there raises CODE by one and confirms again, at
 //   most twice and never past 15; MATCH_R = 0 fails at once (a later code only loses match).
 //   Code 0 is never chosen: a replica that resolves at code 0 gets code 1, one step late, which
@@ -81,12 +81,12 @@ module tcam_ctrl (
     localparam logic [3:0]  CODE_SAFE = 4'd15;  // latest strobe: the safe side for a miss
     localparam logic [1:0]  RETRY_MAX = 2'd2;
     // Guard codes after the SAR's earliest resolving code. The miss replica resolves while a real
-    // one-bit miss is still near VREF, because the amplifier integrates after its strobe, and a
+    // one-bit miss is still above VREF, because the amplifier integrates after its strobe, and a
     // die calibrated at -40 C and 1.32 V must still strobe late enough at 125 C and 1.08 V with
-    // its code held. The earliest code moves by 6 over that drift at the ss and ff processes
-    // (benches/cal_range.sp, schematic: ss 4 to 10, ff 2 to 8), so six guard codes; the drift
-    // bench holds the margin that remains.
-    localparam logic [4:0]  GUARD     = 5'd6;
+    // its code held. The drift bench on the extraction read the earliest code 3 cold and 9 hot
+    // (ss), and a held code 9 left the one-bit miss 128 mV above VREF at the sampling instant
+    // with six guard codes; about 60 mV a code at ss_hot puts 80 mV four codes later, so ten.
+    localparam logic [4:0]  GUARD     = 5'd10;
 
     typedef enum logic [2:0] {
         S_W16,    // write the match replica (row 16) with KCAL

@@ -69,7 +69,7 @@ module tb_cal;
             code = 15; err = 1; edges = 13;
             return;
         end
-        c = (r + 1 + 6 > 15) ? 15 : r + 1 + 6;   // six guard codes past the earliest
+        c = (r + 1 + 10 > 15) ? 15 : r + 1 + 10;  // ten guard codes past the earliest
         tries = 0; confirms = 0;
         forever begin
             bit miss_reads_match;
@@ -192,31 +192,31 @@ module tb_cal;
     endtask
 
     initial begin
-        // Hand table: code = min(max(T, 1) + 6, 15) for T = 0..15 (code 0 is never tested; six
+        // Hand table: code = min(max(T, 1) + 10, 15) for T = 0..15 (code 0 is never tested; ten
         // guard codes), T = 16 fails.
         for (int t = 0; t <= 16; t++)
-            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 6 > 15 ? 15 : ((t == 0) ? 1 : t) + 6), t == 16);
+            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 10 > 15 ? 15 : ((t == 0) ? 1 : t) + 10), t == 16);
         // Confirmation retries: the miss replica still reads match at 1, 2 or 3 confirmations.
-        run_case("retry once", 3, 1, 16, 10, 0);
-        run_case("retry twice", 3, 2, 16, 11, 0);
-        run_case("retries exhausted", 3, 3, 16, 15, 1);
-        run_case("retry stops at 15", 8, 2, 16, 15, 1);
-        run_case("retry reaches 15", 8, 1, 16, 15, 0);
-        run_case("no retry past 15", 9, 1, 16, 15, 1);
+        run_case("retry once", 2, 1, 16, 13, 0);
+        run_case("retry twice", 2, 2, 16, 14, 0);
+        run_case("retries exhausted", 2, 3, 16, 15, 1);
+        run_case("retry stops at 15", 4, 2, 16, 15, 1);
+        run_case("retry reaches 15", 4, 1, 16, 15, 0);
+        run_case("no retry past 15", 5, 1, 16, 15, 1);
         // Match replica failures: at the first confirmation, and after a retry.
-        run_case("match fails", 3, 0, 9, 15, 1);
-        run_case("match fails on retry", 3, 1, 10, 15, 1);
-        run_case("match holds below its failure code", 4, 0, 11, 10, 0);
+        run_case("match fails", 2, 0, 12, 15, 1);
+        run_case("match fails on retry", 2, 1, 13, 15, 1);
+        run_case("match holds below its failure code", 2, 0, 14, 12, 0);
         // The flags arrive late in the cycle (4.5 ns after the edge): still read right.
         rep.flag_delay = 4.5;
-        run_case("late flags", 5, 0, 16, 11, 0);
+        run_case("late flags", 3, 0, 16, 13, 0);
         rep.flag_delay = 2.5;
         // Code override: confirmed, the miss replica unresolved, the match replica drooped.
         run_override("override confirmed", 6, 16, 9);
         run_override("override early", 6, 16, 4);
         run_override("override drooped", 6, 8, 12);
         // After an override the next reset calibrates again.
-        run_case("sweep after override", 7, 0, 16, 13, 0);
+        run_case("sweep after override", 1, 0, 16, 11, 0);
 
         $display("tb_cal: %0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);

@@ -68,7 +68,7 @@ module tb_reset;
         check("reset values, no clock", outs === OUTS_RESET);
 
         // 2. clocked reset, release, calibration, user cycles
-        rep.thresh = 6;                      // code 12: six guard codes past 6
+        rep.thresh = 2;                      // code 12: ten guard codes past 2
         clk_en = 1'b1;
         checking = 1'b1;
         repeat (3) @(posedge CLK);
@@ -95,12 +95,12 @@ module tb_reset;
         @(posedge CLK) #1.7 RST_N = 1'b0;
         #0.01 check("reset mid-calibration, no edge", outs === OUTS_RESET);
         rep.clear();
-        rep.thresh = 8;                      // code 14: six guard codes past 8
+        rep.thresh = 3;                      // code 13: ten guard codes past 3
         @(negedge CLK) #0.4 RST_N = 1'b1;          // release in the low phase
         edges = 0;
         while (CAL_DONE !== 1'b1 && edges < 45) begin @(negedge CLK); edges++; #0.01; end
         check($sformatf("recalibrated (CODE %0d, CAL_ERR %b, %0d edges)", CODE, CAL_ERR, edges),
-              CAL_DONE === 1'b1 && CAL_ERR === 1'b0 && CODE === 4'd14 && edges == 15);
+              CAL_DONE === 1'b1 && CAL_ERR === 1'b0 && CODE === 4'd13 && edges == 15);
         check("recalibration protocol", rep.proto_err == 0);
         repeat (3) @(negedge CLK);
         checking = 1'b0;

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// User write and search bench. After a calibration (replica threshold 7), it runs writes to
+// User write and search bench. After a calibration (replica threshold 3), it runs writes to
 // every row, searches with masks, a cycle with both SE and WE (write wins) and idle cycles, with
 // the inputs changed at several points of the cycle, never at an edge. Checks, per cycle, the
 // outputs against the encoding (SLI = KEY & ~KMASK, SLBI = ~KEY & ~KMASK, DA = WD & ~WX,
@@ -85,12 +85,12 @@ module tb_user;
     integer seed = 7331;
     real offsets[0:3] = '{0.4, 1.3, 3.1, 4.6};
     initial begin
-        rep.thresh = 7;
+        rep.thresh = 3;
         #0.2 RST_N = 1'b0;
         repeat (2) @(posedge CLK);
         #1.0 RST_N = 1'b1;
         wait (CAL_DONE === 1'b1);
-        check("calibrated to 13 (threshold 7, six guard codes)", CODE === 4'd13 && CAL_ERR === 1'b0);
+        check("calibrated to 13 (threshold 3, ten guard codes)", CODE === 4'd13 && CAL_ERR === 1'b0);
         @(posedge CLK);
         watch = 1'b1;
         // writes to every row: 1, 0 and X bits
