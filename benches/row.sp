@@ -1,8 +1,8 @@
-* row: one tcam_row with its cells written through the bit lines, then two searches
+* row_drawn: the drawn tcam_row, its cells written through the bit lines, then two searches
 * Search 1 (from 4 ns): the stored word with the FAR bit (cell 0) of the key inverted, a one-bit
 * miss; search 2 (from 8 ns): the stored word itself, a full match of 16 definite bits (the worst
 * leakage, 32 stacks each off by one device), held 4 ns before its strobe.
-* Figures (schematic, or the extracted row when signoff supplies it):
+* Figures (the extracted row under signoff/tcam_row.toml, or the schematic with --schematic):
 *   fall_lo_ps     far cell's search line 50% to ML at VREF_LO = vdd - 0.45 V (one-bit miss)
 *   fall_m120_ps   the same to VREF - 0.12 V = vdd - 0.37 V
 *   pre_ps         PRE_N 50% (falling) to the missed ML back at vdd - 30 mV
@@ -11,11 +11,13 @@
 *   kick_mv        largest fall of the matching ML while its strobe is high
 *   wrong_flags    flags not as expected (miss reads 0, match reads 1)
 * The strobe of search 1 comes tstr after its search lines (default 1.2 ns, late enough at every
-* corner); the integrator takes the strobe time from fall_lo_ps.
+* corner).
+* The same deck as benches/row.sp without the ML and WL wire estimates, which the extraction
+* replaces. The search and bit lines keep the array's column estimate (12.6 fF), since the other
+* 17 rows of a column lie outside this one.
 * Bench parts (plain R and C, not IP): supply through 1 Ohm; every line from a source with
-* real edges through 300 Ohm; wire loads as the array's estimates (0.2 fF/um: ML 14 fF, WL
-* 12.8 fF, each search and bit line 12.6 fF, SAE and PRE_N 16.6 fF); REF from the bench through
-* 1 kOhm into 2 pF; FLAG into 10 fF and a kit buffer. vdd comes from signoff.
+* real edges through 300 Ohm; REF from the bench through 1 kOhm into 2 pF; SAE and PRE_N spines
+* 16.6 fF; FLAG into 10 fF and a kit buffer. vdd comes from signoff.
 
 .param tstr = 1.2n
 .param ts1 = 4n
@@ -39,7 +41,6 @@ CREF REF 0 2p
 * write: WL high 1.5 to 2.5 ns with the bit lines at the data; bit lines high otherwise
 VWL vwl 0 PWL(0 0 1.5n 0 {1.5n + ted} {vdd} 2.5n {vdd} {2.5n + ted} 0)
 RWL vwl WL 300
-CWL WL 0 12.8f
 
 * precharge: PRE_N low until each search, low again 2.2 ns after search 1's search lines rise
 VPRE vpre 0 PWL(0 0 {ts1} 0 {ts1 + ted} {vdd} {ts1 + 2.2n} {vdd} {ts1 + 2.2n + ted} 0
@@ -53,9 +54,6 @@ VSAE vsae 0 PWL(0 0 {ts1 + 0.1n + tstr} 0 {ts1 + 0.1n + tstr + ted} {vdd} {ts1 +
 + {ts2 + 1.1n + tev2} {vdd} {ts2 + 1.1n + tev2 + ted} 0)
 RSAE vsae SAE 300
 CSAE SAE 0 16.6f
-
-* ML wire estimate at the port
-CML ML 0 14f
 
 XROW BLA15 BLA14 BLA13 BLA12 BLA11 BLA10 BLA9 BLA8 BLA7 BLA6 BLA5 BLA4 BLA3 BLA2 BLA1 BLA0 BLAB15
 + BLAB14 BLAB13 BLAB12 BLAB11 BLAB10 BLAB9 BLAB8 BLAB7 BLAB6 BLAB5 BLAB4 BLAB3 BLAB2 BLAB1
