@@ -1,4 +1,4 @@
-* row_drawn: the drawn tcam_row, its cells written through the bit lines, then two searches
+* row: the drawn tcam_row, its cells written through the bit lines, then two searches
 * Search 1 (from 4 ns): the stored word with the FAR bit (cell 0) of the key inverted, a one-bit
 * miss; search 2 (from 8 ns): the stored word itself, a full match of 16 definite bits (the worst
 * leakage, 32 stacks each off by one device), held 4 ns before its strobe.
@@ -12,9 +12,8 @@
 *   wrong_flags    flags not as expected (miss reads 0, match reads 1)
 * The strobe of search 1 comes tstr after its search lines (default 1.2 ns, late enough at every
 * corner).
-* The same deck as benches/row.sp without the ML and WL wire estimates, which the extraction
-* replaces. The search and bit lines keep the array's column estimate (12.6 fF), since the other
-* 17 rows of a column lie outside this one.
+* The ML and WL carry no wire estimate: the extraction holds them. The search and bit lines keep
+* a column estimate (12.6 fF), since the other 17 rows of a column lie outside this one.
 * Bench parts (plain R and C, not IP): supply through 1 Ohm; every line from a source with
 * real edges through 300 Ohm; REF from the bench through 1 kOhm into 2 pF; SAE and PRE_N spines
 * 16.6 fF; FLAG into 10 fF and a kit buffer. vdd comes from signoff.

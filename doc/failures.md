@@ -43,15 +43,51 @@ command that showed it.
   delay line at 10 uA, but still the 0.3 um reset, the sign-off run of commit 5a6e404 reads 0
   wrong flags at 200 MHz at every corner, a miss margin of 114.9 mV at ss_hot, and 18 wrong flags
   at 333 MHz at ss_hot (the stretch row).
-- **The sa_offset bench missed that memory**: its memory test gives SAE 3 ns low, twice what the
-  macro gives at 333 MHz. Fix (to do): a trial strobe 1.5 ns after the previous one.
-- **The calibration does not adapt: it settles on code 1 at every corner** (open). Sign-off run
-  of commit 5a6e404, all seven corners: the SAR's trials at 8, 4, 2 and 1 all read miss on the
-  replica, so CODE = 1 + 2 guard codes = 3 everywhere. Cause: the delay line's code-0 delay
-  (232 to 377 ps) and the strobe buffer already place the strobe after the miss replica resolves,
-  at every corner; the line's range sits too late for the matchline it times. Fix (to do): a
-  shorter t0 or a later DLI, so that the threshold code lies inside the range at every corner
-  (near code 6 at tt), then the guard codes re-sized.
+- **The sa_offset bench missed that memory**: its memory test gave SAE 3 ns low with 50 ps edges,
+  where the macro gives 1.63 ns low with 240 ps edges at ss_hot and 333 MHz (measured on the macro
+  deck's SAE, schematic, one buf_8). Fix: every trial strobe of sa_offset follows a preset strobe
+  by one strobe cycle of that shape. With the old 0.3 um reset PMOS the bench then read 4 of 6
+  trials repeating the previous decision and 316 mV left on ON or OP (schematic, ss_hot); 0.6 um
+  left 5 mV of hysteresis; 1.0 um (kept) reads 0 wrong and -2.2 mV at every corner (schematic).
+- **The calibration did not adapt: it settled on code 1 at every corner.** Sign-off run of commit
+  5a6e404, all seven corners: the SAR's trials at 8, 4, 2 and 1 all read miss on the replica, so
+  CODE = 1 + 2 guard codes = 3 everywhere. Cause, measured on benches/cal_range.sp (schematic): the
+  replica resolves 60 to 200 ps before its ML crosses VREF_LO, because the amplifier integrates
+  after its strobe, and the code-0 strobe (433 to 813 ps after the edge) already came later. A
+  larger charge step in the delay line could not shorten t0 enough (4.8 um: t0 at ss_hot only
+  24 ps shorter, its first step 46.5 ps). Fix: SEN's rise held back against DLI by two kit delay
+  cells (sg13g2_dlygate4sd2_1 and sd1_1) in phase_gen: the earliest code is now 2 to 10 over the
+  seven corners (cal_range, schematic). The hold-back tracks process, supply and temperature far
+  more than the delay line does, which widened the drift that the guard codes must cover.
+- **Six guard codes left a drifted one-bit miss 128 mV above VREF.** Drift bench on the extraction
+  (commit 3acc768): an ss die calibrated at -40 C and 1.32 V took code 9 (earliest 3); at 125 C and
+  1.08 V its earliest code is 9, and at code 9 the one-bit miss sat 128 mV above VREF at the
+  sampling instant (ff: 24 mV above, earliest 2 cold), with the flags still right. Each code adds
+  about 60 mV there (235.7 mV at code 15, macro deck at ss_hot). Fix: ten guard codes; the final
+  code then saturates at 15 at every corner but the fast ones.
+- **A buf_8 on the extracted strobe gave SAE a 520 ps edge** (10 to 90 %, ss_hot) and the flag
+  delay rose from 1.29 to 1.75 ns at code 3 (macro deck, extraction against schematic). Cause: each
+  drawn row adds 8.2 fF of SAE wiring to the 18 amplifiers' gates. Fix: sg13g2_buf_16, 264 ps;
+  then two in parallel.
+- **The extracted amplifier decides in about 670 ps at ss_hot** (SAE 50 % to FLAG, macro deck,
+  extraction; 375 ps on the schematic bench). Cause: the drawn row's routing puts 20.2 and 17.4 fF
+  on ON and OP, 12.7 and 11.0 fF on the pair's drains P and Q (signoff extract). With the strobe at
+  code 15 and the supply 60 mV down, the flags came 2.46 to 2.58 ns after the edge: 1 wrong flag in
+  the droop searches at ss_hot (open, pending as droop).
+- **The kick compensation over-compensated on the drawn row**: offset -27.9 mV at tt (sa_offset on
+  the extraction), where the schematic bench, with a 45 fF ML, read +1.1 mV. Cause: the drawn ML
+  carries less capacitance than the bench's estimate, so the compensation's charge lifts it more.
+  Fix: the ML-side compensation device 0.3 um (offset -12.0 mV; 0.45 um gave -16.4 mV).
+- **The next key reached a search line while SEN was high at 333 MHz** (R3; benches/drivers.sp at
+  ss_hot, key changing at the CLK fall): a 337 mV glitch on the far search line, 895 mV once the
+  hold-back's nand3_1 slowed SEN's fall. Fix: sl_drv latches SLI and SLBI while SEN is high
+  (transparent while SEN is low): 0.44 mV.
+- **The first extracted runs counted the row's wires twice**: benches/row.sp kept its ML and WL
+  estimates on top of the extraction (fall_lo 362 against 283 ps at tt). Fix: benches/row.sp now
+  drops them, and the array netlist keeps only the strobe and precharge spines.
+- **The extracted row's node names broke the power-up state**: the macro's `.ic` lines named the
+  schematic's hierarchy (xrow0.xc0.a), which a flat extraction calls xrow0.xc0_a, so ngspice
+  ignored every one. Fix: benches/stim.py writes the extraction's names.
 - **The macro decks fed the delay line 20 uA where it is designed for 10 uA** (a bench default
   left from the plan's first guess): the steps halved. Found by reading the decks against the
   block's header before the sign-off run. Fix: ibias = 10e-6 in the macro and mismatch decks;
@@ -68,6 +104,15 @@ command that showed it.
   also lost (the netlist's `.temp` came back with the reset); given after it, it took effect. Fix:
   the drift bench is a command bench (benches/drift.py) that runs two ngspice decks, reads the
   calibrated code from the first and loads it through the code-override pin in the second.
+
+## Drawn row (layout/tcam_row.py, signoff/tcam_row.toml)
+- **The first near end was three times the cell height** (an NMOS row and a PMOS row with a Metal3
+  channel between them, 13.8 um against 4.5 um cells), so the amplifier would have set the array's
+  row pitch. Fix: one device row as tall as the cells with Metal3 tracks over the devices; NMOS
+  fingers at most 1.94 um, so the latch NMOS went to 4 fingers and the tail to 2.
+- **The ML track ran over the input pair**: 4.6 fF of coupling to TAIL and the pair's drains, which
+  fall at the strobe, and the kick on the ML rose to 182 mV at tt (extraction). Fix: the ML on a
+  high track with empty neighbours (133 mV); the keeper's inverted output moved away from it.
 
 ## Sense amplifier and row (benches/sa_offset.sp, benches/row.sp)
 - **The strobe's kick became a systematic offset** (+89 mV at tt). Cause: the input pair's channel
@@ -90,11 +135,16 @@ command that showed it.
   the FLAG side, so its channel loaded ON only when FLAG = 0. Fix: the gated device at VSS (+3.3 mV).
   An equaliser on the pair's drains, added first for it, did nothing (wrong diagnosis) and was
   removed.
-- **Kick on the matchline 76 to 153 mV against about 50 mV** (open). Most of it comes after the
-  decision; the part before it is inside the offset figure.
+- **Kick on the matchline 76 to 153 mV against about 50 mV** (open). sa_offset (schematic) splits
+  it at the tail's threshold: 22 to 46 mV before (the compensation's charge), 80 to 157 mV after
+  (the input devices' channel draw). Driving the compensation later, through two inverters or a
+  transmission gate, brought the early part to 2 to 6 mV but moved the systematic offset to +17 to
+  +44 mV at tt and ss_hot, so it stays on SAE itself.
 - **Row bench: the reference had not settled** (1 kOhm into 2 pF, ramped with the supply): the
   offset read 76 mV off. Fix: the reference source is on from t = 0.
 - **Bench: a FLAG of -5e-5 V tripped the failed-measurement check.** Fix: compare against -0.5.
+- **Bench: a `.param sgn` made every expression that used it fail**: `sgn` is a built-in function
+  of ngspice's parameter expressions. Fix: another name.
 - **row_seq's expected-flag vector was wrong**: `vector(4)` is 0..3, not zeros. Fix: `0 * vector(4)`.
 - **Bench: the resolve loop counter was not reset** after a new loop, so the resolve figures
   printed their initial values. Fixed.
@@ -146,6 +196,10 @@ command that showed it.
   had an extra edge during the supply ramp. Fix: each SAE edge is measured from its own DLI edge.
 
 ## Phase generator (benches/drivers.sp)
+- **PRE_N falls before the search lines at 333 MHz, ss_hot, late strobe** (open): SEN falls 282 ps
+  after the CLK fall and PRE_N at 469 ps, but SLB reaches 50 % only at 541 ps, so the precharge
+  meets a conducting stack for about 70 to 150 ps. phase_overlap_ps compares SEN with PRE_N only
+  and does not see it.
 - **First version: 8 gates from CLK to SEN, 626 ps at tt.** Fix: a 4-gate path, with CLK AND NOT
   SAEd computed ahead: 408 ps at ss_hot.
 - **CLK to SEN 408 ps at ss_hot.** Cause: CKS came from an inv_1 and a slow-rising nor2_1 after
