@@ -44,7 +44,7 @@ layout-plot: layout
 	$$PYTHON_EXE layout/plot_row.py
 
 # The main job: the whole macro at the typical corner, at 200 MHz and (the stretch row's point) 333 MHz:
-# two ngspice runs of about 45 minutes each.
+# two ngspice runs of about 30 minutes each.
 macro: rtl layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 

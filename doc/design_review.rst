@@ -27,52 +27,58 @@ macro; "schematic" figures come from the hand-written netlists.
      - WEN is a self-timed pulse from the CLK rising edge; bit lines return high as it ends
      - Macro deck (complementary words in neighbouring rows, calibration from power-up); write
        margin row
-     - 0 wrong flags, CAL_ERR 0, write margin 237 to 368 ps (extraction, macro deck, commit
-       3acc768, ss_cold, ss_hot, tt; ff_cold 179 ps)
+     - 0 wrong flags and CAL_ERR 0 at all seven corners, write margin 178.0 ps (ff_cold) to
+       367.9 ps (ss_hot) (extraction, macro deck, sign-off run of commit f79a38e)
    * - DR2
      - PRE_N opens while SEN is high at CLK fall; power 1.2 to 1.4 mW
      - Medium
      - Non-overlapping phases by logic (PRE_N = CLK or SEN, SEN = CLK and PRE_N and not SAEd)
      - Macro deck: phase_overlap_ps (project row), power at tt
-     - Overlap 0 ps at every corner run; power 1.34 mW at tt (extraction, commit 3acc768). Open:
-       at 333 MHz with a late strobe PRE_N falls 70 to 150 ps before the search lines
-       (benches/drivers.sp, schematic)
+     - Overlap 0 ps at all seven corners, gap 78 to 193 ps; power 1.367 mW at tt (extraction,
+       sign-off run of commit f79a38e). Open: at 333 MHz with a late strobe PRE_N falls 70 to
+       150 ps before the search lines (benches/drivers.sp, schematic); fast_333 reads 0 wrong
+       flags all the same
    * - DR3
      - Match replica reads miss at 1.08 V (DH 170 mV against a 180 mV match margin)
      - High
      - DH = 120 mV + 3 sigma (VREF_HI = VREF + 145 mV), VREF = VDD - 0.25 V, CODE = 15 on CAL_ERR
      - cal_cycles, cal_ok and function at ss_cold and ss_hot
-     - CAL_ERR 0 at every corner run, code 15 confirmed at ss_hot (extraction, commit 3acc768)
+     - CAL_ERR 0 at all seven corners, code 15 confirmed at ss_cold and ss_hot (extraction,
+       sign-off run of commit f79a38e)
    * - DR4
      - Miss replica decides after the strobe; VREF dips more than VREF_LO
      - High
      - Matched strobe depth to rows and replicas; reference decoupling scaled to the amplifiers
      - margin_miss, margin_match at every corner
-     - See R6 and the sign-off run in README
+     - margin_miss 311.1 mV worst (ss_hot), margin_match 266.1 mV worst (ff_hot), read at the
+       sampling instant (extraction, sign-off run of commit f79a38e)
    * - DR5
      - Row and replica discharge differ by 30 to 45 mV at the strobe
      - Medium
      - Compare stacks 0.5 um (3.3 times minimum)
      - Mismatch deck, mc_margin_match and mc_margin_miss over 10 samples
-     - See the sign-off run in README
+     - 292.2 mV (match) and 765.8 mV (miss) at worst over 10 samples at tt (extraction, sign-off
+       run of commit f79a38e)
    * - DR6
      - Offset budget spent on the input pair alone (14 mV against 12)
      - Medium
      - Offset terms in quadrature: pair 1.19 um2, latch NMOS 1.2 um2, latch PMOS 0.3 um2
      - sa_sigma over 30 samples
-     - 7.38 mV (schematic, sa_offset at tt, 1.0 um reset); on the extraction see README
+     - 6.14 mV (extraction, sign-off run of commit f79a38e); 7.38 mV on the schematic bench
    * - DR7
      - Delay-line step too coarse at ff_cold or too short at ss_hot
      - Medium
      - Switched-capacitor ramp, one unit a step; charge step for t0
      - dly_line bench at every corner (project rows)
-     - Steps 55.2 to 70.3 ps (dly_tstep_max pending), t0 238 ps at ff_cold, monotonic (schematic)
+     - Steps 55.15 to 70.28 ps (dly_tstep_max pending), t0 237.9 ps at ff_cold, monotonic
+       (schematic, sign-off run of commit f79a38e)
    * - DR8
      - CI over its time
      - Medium
      - Droop searches only at the droop corners; short mismatch deck; xtrtol 2 and a 70 ps step
      - One timed whole sign-off run
-     - See README, section 4
+     - CI 88 minutes, 5,273 s of it the two sign-off runs (commit f79a38e): within the 120 a run
+       may take, over the 45-minute target; open
    * - S1
      - Code frozen at power-up against later drift: a one-bit miss read as a match
      - High
@@ -84,13 +90,14 @@ macro; "schematic" figures come from the hand-written netlists.
      - High
      - CAL_DONE rises with CAL_ERR; a set CAL_ERR counts as a wrong flag; project row cal_ok
      - cal_ok at every corner; tb/tb_cal.sv
-     - CAL_ERR 0 at every corner run; tb_cal 856 checks pass (Icarus)
+     - CAL_ERR 0 at all seven corners (extraction, commit f79a38e); tb_cal 856 checks pass
+       (Icarus)
    * - S3
      - Write and idle cycles firing the strobe
      - Medium
      - DLI = CLK and SRCH
      - Macro deck: flags held through a write and an idle cycle
-     - 0 wrong flags (extraction, commit 3acc768)
+     - 0 wrong flags at all seven corners (extraction, sign-off run of commit f79a38e)
    * - S4
      - One noisy confirming search failing a good die
      - Low
@@ -102,15 +109,16 @@ macro; "schematic" figures come from the hand-written netlists.
      - Medium
      - None yet: the flow and its power report are not built
      - signoff/pending (power_logic)
-     - Transistors only: 1.34 mW at tt (extraction, commit 3acc768)
+     - Transistors only: 1.367 mW at tt (extraction, sign-off run of commit f79a38e)
    * - R1
      - Guard codes too few for drift: an ss die calibrated at -40 C and 1.32 V strobes early at
        125 C and 1.08 V
      - High
      - Code override pin; drift bench; final code min(earliest + 1 + G, 15) with G = 10
      - Drift bench at ss_hot and ff_hot (project rows drift_function, drift_margin_miss)
-     - With G = 6: flags right but the one-bit miss 128 mV (ss) and 24 mV (ff) above VREF at the
-       sampling instant (extraction, commit 3acc768); G = 10 in the sign-off run in README
+     - G = 10: ss code 13, 0 wrong flags, miss margin 211.5 mV; ff code 12, 0 wrong flags,
+       304.1 mV (extraction, sign-off run of commit f79a38e). With G = 6 the one-bit miss sat
+       128 mV (ss) and 24 mV (ff) above VREF (commit 3acc768)
    * - R2
      - References held while the supply falls: a full match 10 mV above VREF reads miss
      - High
@@ -122,23 +130,26 @@ macro; "schematic" figures come from the hand-written netlists.
      - Medium
      - sl_drv latches the column levels while SEN is high
      - benches/drivers.sp sl_glitch_mv; fast_333 with alternating keys
-     - Glitch 337 mV before, 0.44 mV after (schematic, ss_hot, 333 MHz); fast_333 in README
+     - Glitch 337 mV before, 0.44 mV after (schematic, ss_hot, 333 MHz); fast_333 0 wrong flags
+       (extraction, sign-off run of commit f79a38e; 18 in the first build)
    * - R4
      - The amplifier's memory test used a strobe the macro does not give
      - High
      - sa_offset driven with the macro's SAE at ss_hot and 333 MHz; reset PMOS 1.0 um
      - sa_offset mem_wrong (project row sa_memory), reset_left_mv
-     - 0.3 um: 4 of 6 repeated, 316 mV left; 1.0 um: 0 at every corner (schematic)
+     - 0.3 um: 4 of 6 repeated, 316 mV left (schematic); 1.0 um: 0 at all seven corners
+       (extraction, sign-off run of commit f79a38e)
    * - R5
      - CI time counted in cycles, not CPU time
      - Medium
      - Each bench's time recorded from one timed whole sign-off run
      - The sign-off run in README
-     - See README, section 4
+     - Per-bench CPU minutes and CI's 88 minutes in README (sign-off run of commit f79a38e)
    * - R6
      - Margins read on the amplifier's own kick, at SAE 50 %
      - Medium
      - Margins read when SAE at the amplifiers crosses the tail's threshold; kick printed apart
      - Macro deck (margins, kick_mv); sa_offset (kick_pre_mv, kick_mv)
-     - Kick 80 to 157 mV after the instant, 22 to 46 mV before it (schematic, sa_offset): over the
-       plan's 50 mV, open
+     - Kick 187 to 284 mV in the macro (extraction, sign-off run of commit f79a38e); sa_offset
+       on the extraction at tt 24.6 mV before the instant, 147.7 mV after it: over the plan's
+       50 mV, open

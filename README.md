@@ -37,61 +37,119 @@ d_cosim with Icarus) sets from a full-match and a one-bit-miss replica row.
 
 ## Results
 
-Every figure below is from the **schematic** (ngspice, the kit's sg13_lv models, hand-written
-netlists with estimated wire loads: no row is drawn or extracted yet, and the real-number model is
-not built), from the sign-off run `signoff run signoff/doltag.toml` of commit 5a6e404 on
-2026-12-25 (run by .ci/run in a fresh clone; the commits after it change documents, the pending
-list and device comments only). The specification's limits are in the lock
-(signoff/doltag.limits.toml); "worst" is over the seven corners (tt; ss and ff at -40 and 125 C
-at 1.08 and 1.32 V; sf and fs at 1.2 V, 125 C).
+Every figure below comes from the sign-off runs `signoff run signoff/doltag.toml` and `signoff run
+signoff/tcam_row.toml` of commit f79a38e, made by .ci/run in a fresh clone on 2026-12-25. Its
+source is the **extraction**: every deck simulates the drawn matchline row (layout/tcam_row.py,
+extracted for capacitance by the sign-off) as each of the 18 rows, with the rest of the macro on
+its hand-written netlists (drivers, delay line, phase generator, references); the dly_line rows
+alone are **schematic** (the delay line is not drawn). The sign-off's own table
+(build/signoff/doltag/spec/table.md) labels these rows "on the schematic"; its notes list the
+blocks simulated from their netlists, with no layout extracted, and tcam_row is not among them. The
+real-number model is not built, so no figure comes from it. The limits are the specification's
+(signoff/doltag.limits.toml); "worst" is over the seven corners (tt at 1.2 V, 27 C; ss at 1.08 V
+and ff at 1.32 V, each at -40 and 125 C; sf and fs at 1.2 V, 125 C). Margins are read at the
+sampling instant, where SAE at the amplifiers crosses the tail NMOS's threshold (225 to 496 mV over
+the corners).
 
 | row | limit | figure | met |
 |---|---|---|---|
 | function_tt: wrong flags, tt | 0 | 0 | yes |
 | function: wrong flags, every corner | 0 | 0 at all seven | yes |
 | cal_cycles | at most 40 | 14 at all seven | yes |
-| flag_delay (worst word and key) | at most 2.5 ns | 1.29 ns at ss_hot; worst 1.32 ns at ss_cold | yes |
-| margin_match, at the strobe | at least 120 mV | 310 mV worst (fs) | yes |
-| margin_miss, at the strobe | at least 120 mV | **114.9 mV at ss_hot** (199 mV or more elsewhere) | no (pending) |
-| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ss_hot and ff_hot | yes |
-| power, random keys at 200 MHz, tt | at most 1.5 mW | 0.99 mW (transistors; the logic in d_cosim draws none) | yes |
-| sa_sigma, 30 samples at tt | at most 12 mV | 8.5 mV | yes |
-| mc_margin_match, 10 samples at tt | at least 80 mV | 333.9 mV worst (333.9 to 336.9) | yes |
-| mc_margin_miss, 10 samples at tt | at least 80 mV | 376.0 mV worst (376.0 to 414.3) | yes |
-| model_agreement | within 15 % | not measured: no model | no (pending) |
+| flag_delay (worst word and key) | at most 2.5 ns | 2.435 ns at ss_cold (1.441 at ff_cold to 2.435) | yes |
+| margin_match | at least 120 mV | 266.1 mV at ff_hot (266.1 to 284.7) | yes |
+| margin_miss | at least 120 mV | 311.1 mV at ss_hot (311.1 to 1,030) | yes |
+| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ff_hot, **1 at ss_hot** | no (pending) |
+| power, random keys at 200 MHz, tt | at most 1.5 mW | 1.367 mW (transistors; the logic in d_cosim draws none) | yes |
+| sa_sigma, 30 samples at tt | at most 12 mV | 6.14 mV | yes |
+| mc_margin_match, 10 samples at tt | at least 80 mV | 292.2 mV worst (292.2 to 295.6) | yes |
+| mc_margin_miss, 10 samples at tt | at least 80 mV | 765.8 mV worst (765.8 to 829.0) | yes |
+| fast_333 (stretch): wrong flags at 333 MHz, ss_hot | 0 | 0 | yes |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | yes |
-| logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model bench, no flow | no (pending) |
-| stretch fast_333: wrong flags at 333 MHz, ss_hot | 0 | 18 (the amplifier's reset does not finish in 1.5 ns: doc/failures.md) | printed only |
-| project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 75 to 180 ps) | yes |
+| model_agreement, logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model, no model bench, no flow | no (pending) |
+| project row cal_first_min / cal_first_max | 2 / 11 | 2 (ff_cold) to 9 (ss_hot) | yes |
 | project row cal_ok (CAL_ERR) | 0 | 0 at all seven | yes |
-| project rows dly_tstep_min / max | 55 / 70 ps | 55.2 ps (ss_hot) / **70.3 ps (ss_cold)** | min yes, max no (pending) |
-| project row dly_t0, ff_cold | at most 250 ps | 238 ps | yes |
-| project row dly_monotonic | 1 | 1 at all seven | yes |
+| project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 78 to 193 ps) | yes |
+| project row write_margin | at least 100 ps | 178.0 ps at ff_cold (178.0 to 367.9) | yes |
+| project row sa_memory (333 MHz strobe of the macro) | 0 | 0 at all seven | yes |
+| project rows drift_function / drift_margin_miss, ss and ff | 0 / at least 80 mV | 0 / 211.5 mV (ss), 304.1 mV (ff) | yes |
+| project rows dly_tstep_min / max (schematic) | 55 / 70 ps | 55.15 ps (ss_hot) / **70.28 ps (ss_cold)** | min yes, max no (pending) |
+| project row dly_t0, ff_cold (schematic) | at most 250 ps | 237.9 ps | yes |
+| project row dly_monotonic (schematic) | 1 | 1 at all seven | yes |
+| drawn row: DRC, LVS, row bench (signoff/tcam_row.toml) | 0 / match / 0 wrong flags | 0 / match, 287 devices / 0 at all seven | yes (SIGNOFF PASS) |
+| row_area (printed) | | 765.2 um2 (169.67 x 4.51 um) | |
 
-Context (printed, not judged): margin at the fixed mid-code 8 before calibration, match 318 to
-346 mV, miss 379 to 1,018 mV. The match margins include a bump of 60 to 90 mV that the amplifiers'
-strobe edge couples onto every matchline at the instant the margin is read. The strobe code that
-the calibration settles on is 3 at every corner: the miss replica already resolves at code 1, the
-earliest code the SAR tries, everywhere, so the search adds only its two guard codes. The delay
-line's t0 is too long for the calibration to adapt (doc/failures.md, signoff/pending: cal_range).
+Context (printed, not judged), same run: the calibration's earliest resolving code (cal_first) is
+2 at ff_cold, 3 at ff_hot, 5 at tt and fs, 6 at sf, 7 at ss_cold and 9 at ss_hot; the final code
+is cal_first + 10 guard codes, no later than 15: 12 at ff_cold, 13 at ff_hot and 15 elsewhere. The
+margins at the fixed mid-code 8 before calibration: match 305 to 316 mV, miss -141 mV (ss_hot, where
+code 8 is before the replica resolves) to 826 mV. The strobe's kick, the largest move of a matching
+ML after the sampling instant while SAE is high, is 187 to 284 mV (sa_offset on the extraction at
+tt: 24.6 mV before the instant, 147.7 mV after it; the plan asked for about 50 mV, open). The
+amplifier on the extraction decides in 432 ps at tt and 697 ps at ss_hot (SAE 50 % to the flag,
+sa_offset) and has a -12.0 mV systematic offset at tt (-10.4 to -19.3 mV over the corners).
 
-
-Three search cycles of the macro at tt and at ss_hot, 200 MHz (schematic, the same sign-off run;
+Three search cycles of the macro at tt and at ss_hot, 200 MHz (extraction, the same sign-off run;
 made by doc/plot_macro.py):
 
 ![macro at tt](doc/macro_tt.png)
 ![macro at ss_hot](doc/macro_ss_hot.png)
 
+The drawn row (made by layout/plot_row.py from build/layout/tcam_row.gds):
+
+![drawn row](doc/tcam_row_layout.png)
+
 ### Sign-off runs and simulation cost
 
-One macro run (69 cycles: power-up and reset 3, calibration allowance 16, writes 16, searches 32,
-flag hold 2; 8 more droop searches at ss_hot and ff_hot) on one ngspice thread took 44 minutes at
-tt and 46 minutes at ss_hot in the sign-off run of commit 5a6e404, with eight such runs and the
-other benches sharing eight cores (about 6,300 PSP transistors, 40 to 65 ms a Newton iteration
-here, about 38 s a cycle). The macro and mismatch decks run at reltol 2e-3 and with KLU, and the
-sign-off runs every deck with KLU; trapezoidal integration. CI's wall time for that run (.ci/run
-in a fresh clone, whole): 4,881 s (81 minutes), against the plan's target of 45 and its bound of 90; the mismatch samples and the 333 MHz run follow the seven corner runs. The benches' `minutes` in signoff/doltag.toml are set from
-these runs with room: 110 for the macro deck, 60 for the mismatch deck, 10 for the block decks.
+Simulator settings. With XSPICE in a deck ngspice lowers trtol to 1 unless `.option xtrtol` is
+set, and the tran line's step caps every step. The reference is the first build's setting
+(reltol 2e-3, trtol 1 through XSPICE, 50 ps cap), which agreed with reltol 1e-3 within 2 mV and
+3 ps on every figure at ss_hot. The decks now run at reltol 2e-3, xtrtol 2 and a 70 ps cap
+(benches/rig.inc and each deck's tran line), KLU and trapezoidal integration. Measured on whole
+macro runs, each on one thread:
+
+| settings | corner | judged figures against the reference | time points | minutes |
+|---|---|---|---|---|
+| reltol 2e-3, trtol 1, 50 ps (reference) | tt | | 12,236 | 40 |
+| reltol 2e-3, xtrtol 2, 70 ps (adopted) | tt | every judged figure within 1 mV and 0.3 ps; the mid-code miss margin (context, read on a line falling 1.8 mV/ps) 7.2 mV | 9,062 | 28 |
+| reltol 2e-3, xtrtol 2, 70 ps (adopted) | ss_hot | margin_miss -3.2 mV, flag delay +5 ps | | 22 |
+| reltol 2e-3, xtrtol 3 | ss_hot | margin_miss +6.2 mV (across its limit then) | | 22 |
+| reltol 2e-3, xtrtol 7, 100 ps | ss_hot / tt | margin_match -15 mV, margin_miss +9.5 mV, flag delay +24 ps / stopped with 'timestep too small' at 250.8 ns | | 17 |
+| reltol 2e-3, trtol 1, 200 ps | ss_hot | stopped with 'timestep too small' at 1.26 ns (the supply ramp) | | |
+
+The tt rows are runs of commit fe736ba; the ss_hot rows are runs of the first build's design
+(schematic), before the drawn row. The 'timestep too small' stops were met only with settings not
+adopted; they are avoided, not cured at their cause, which was not found. The adopted settings
+keep every judged figure within 5 mV and 10 ps of the reference at tt and ss_hot.
+
+Decks and their cycles. The macro deck runs 73 cycles (power-up and reset 3, calibration
+allowance 16, writes 16, searches 36: 16 designed keys, 4 that alternately match a word and miss
+it in all 16 bits, 16 fixed-seed random keys; a write and an idle cycle that must hold the flags)
+and 8 droop searches at ss_hot and ff_hot only; the mismatch deck 25 (reset 3, calibration 16,
+writes 4, searches 2); each of the drift bench's two runs 17.
+
+Cost, from the sign-off run of commit f79a38e (.ci/run in a fresh clone, 8 cores; each run on one
+ngspice thread, so a run's time is its CPU time, measured from its run folder):
+
+| bench | runs | CPU minutes | longest run, minutes |
+|---|---|---|---|
+| macro, seven corners at 200 MHz | 7 | 241.6 | 38.5 (ff_hot, with the droop searches); 34.4 at ss_hot |
+| macro at ss_hot, 333 MHz (fast_333) | 1 | 24.5 | 24.5 (it ran alone at the end) |
+| mismatch, 10 samples at tt | 10 | 113.3 | 11.6 |
+| sa_offset, seven corners and 30 samples | 37 | 110.8 | 3.7 |
+| drift, ss and ff (two ngspice runs each) | 2 | 30.5 | 16.0 |
+| dly_line, seven corners | 7 | 2.5 | 0.4 |
+| planted fault sa_pair (sa_offset, 30 samples) | 30 | 78.8 | 2.7 |
+| tcam_row.toml: row bench, seven corners; DRC, LVS, extraction | 7 | 1.2 | 0.2 |
+
+CI's wall time for that run (.ci/run, whole, in a fresh clone with a copy of the shared documents
+beside it): 5,273 s for the two sign-off runs and 88 minutes in all (601 CPU minutes), against
+the target of 45 minutes and within the 120 that a run may take. The target is missed because
+eight macro runs of 34 to 38 minutes each share eight cores, and the 333 MHz run starts only after
+them and the mismatch samples, so it runs alone for 24 minutes. A macro run at ss_hot took 34.4
+minutes with eight runs sharing the cores, against the 25-minute target for one run on one thread;
+the single-thread time of the adopted deck at ss_hot was 22 minutes on the first build's design.
+The benches' `minutes` in signoff/doltag.toml are set from these runs with room.
 
 Feedback and start-up: the design has no linear feedback amplifier (the StrongARM latch and the
 keeper regenerate by design) and no self-biased block (the delay line mirrors the bench's IBIAS),
@@ -102,14 +160,20 @@ so no stability or start-up check applies.
 On a fresh machine of this project's kind (ngspice with d_cosim, Icarus, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`):
 
-    make macro     # the main job: the whole macro at the typical corner (two ngspice runs,
-                   # 200 and 333 MHz, about 45 minutes)
+    make macro     # the main job: the whole macro at the typical corner, on the drawn row's
+                   # extraction (two ngspice runs, 200 and 333 MHz, about 30 minutes each)
     make test      # what CI runs: generated-file check, the project's tests, the logic's
-                   # Icarus benches, then `signoff run` on every configuration in signoff/
+                   # Icarus benches, the drawn row's own rule checks, then `signoff run` on
+                   # every configuration in signoff/
 
-`make sim BENCH=sa_offset CORNER=ss_hot` runs one bench at one corner; `make tables` re-runs the
-sizing sweeps (sizing/). CI is `.ci/run`, which installs what the tests use (requirements.txt, and
-make and git from Debian's packages where missing), runs `make test` and prints signoff/pending.
+`make sim BENCH=drift CORNER=ss_hot` runs one bench at one corner (the corner gives the drift
+bench its process); `make layout` draws the row into build/layout/tcam_row.gds (never committed),
+`make layout-check` runs the project's own LU.b and wide-metal spacing checks on it and
+`make layout-plot` redraws doc/tcam_row_layout.png; `signoff run signoff/tcam_row.toml` runs the
+kit's DRC, LVS, the extraction and the row bench. `make logic-test` runs the logic's Icarus
+benches, `make tables` re-runs the sizing sweeps (sizing/). CI is `.ci/run`, which installs what
+the tests use (requirements.txt, and make and git from Debian's packages where missing), runs
+`make test` and prints signoff/pending. The plots need matplotlib under `$PYTHON_EXE`.
 
 ### Sign-off
 

@@ -60,38 +60,55 @@ the sign-off run named under it.
 
 ## Performance
 
-Schematic, macro deck (benches/macro.sp), sign-off run of commit 5a6e404 (2026-12-25). Margins are
-read at the strobe (SAE at 50 % at the amplifiers) on every written word; the specification asks
-for 120 mV each way, the flag delay at most 2.5 ns, power at most 1.5 mW at tt.
+Extraction (the drawn row as each of the 18 rows, the rest on the hand-written netlists), macro
+deck (benches/macro.sp), sign-off run of commit f79a38e by .ci/run in a fresh clone (2026-12-25).
+Margins are read on every written word at the sampling instant: where SAE at the amplifiers
+crosses the tail NMOS's threshold (vt_cc at L = 0.13 um), when the amplifier starts to sample and
+before its own kick. The specification asks for 0 wrong flags, 120 mV each way, a flag delay of at
+most 2.5 ns and at most 1.5 mW at tt; the project's rows ask for cal_first between 2 and 11 and a
+write margin of at least 100 ps. Every figure below meets its limit except the droop searches at
+ss_hot.
 
-| corner | wrong flags | cal cycles | flag delay (ns) | margin match (mV) | margin miss (mV) | droop wrong flags | power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 14 | 0.95 | 331 | 388.5 | not run (droop 0) | 0.99 |
-| ss_cold | 0 | 14 | 1.32 | 328 | 199.4 | not run (droop 0) | 0.75 |
-| ss_hot | 0 | 14 | 1.29 | 326 | 114.9 | 0 | 0.79 |
-| ff_cold | 0 | 14 | 0.77 | 334 | 660.7 | not run (droop 0) | 1.24 |
-| ff_hot | 0 | 14 | 0.81 | 312 | 521.9 | 0 | 1.35 |
-| sf | 0 | 14 | 0.92 | 328 | 258.5 | not run (droop 0) | 1.02 |
-| fs | 0 | 14 | 1.02 | 310 | 380.3 | not run (droop 0) | 1.04 |
+| corner | wrong flags | cal cycles | cal_first | code | flag delay (ns) | margin match (mV) | margin miss (mV) | kick (mV) | write margin (ps) | droop wrong flags | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 14 | 5 | 15 | 1.865 | 277.1 | 825.2 | 235.6 | 256.1 | not run | 1.367 |
+| ss_cold | 0 | 14 | 7 | 15 | 2.435 | 284.7 | 443.7 | 186.5 | 241.3 | not run | 1.053 |
+| ss_hot | 0 | 14 | 9 | 15 | 2.345 | 278.8 | 311.1 | 205.6 | 367.9 | **1** | 1.095 |
+| ff_cold | 0 | 14 | 2 | 12 | 1.441 | 278.0 | 1,030.3 | 275.1 | 178.0 | not run | 1.685 |
+| ff_hot | 0 | 14 | 3 | 13 | 1.570 | 266.1 | 957.0 | 283.8 | 253.3 | 0 | 1.803 |
+| sf | 0 | 14 | 6 | 15 | 1.817 | 272.9 | 580.2 | 235.4 | 291.2 | not run | 1.407 |
+| fs | 0 | 14 | 5 | 15 | 1.963 | 268.7 | 793.3 | 250.4 | 306.6 | not run | 1.420 |
 
-Unmet: the miss margin at ss_hot (114.9 mV against 120), and, at 333 MHz (the stretch point, ss_hot
-only), 18 wrong flags: the amplifier's reset does not finish within the 1.5 ns low phase
-(doc/failures.md). The calibration settles on code 3 (its earliest code, 1, plus two guard codes)
-at every corner.
+The droop searches (the supply stepped 60 mV down across the strobe) run at ss_hot and ff_hot,
+the two 125 C ends of the supply. At ss_hot the flags then arrive 2.44 to 2.57 ns after the edge,
+and row 0's one-bit miss falls at 2.57 ns, after the 2.5 ns read: 1 wrong flag (open). Power is
+the specification's figure at tt; the other corners' power is printed for reference. The kick is
+the largest move of a matching ML after the sampling instant while SAE is high (printed, not
+judged; about 50 mV was the plan's aim).
 
-Other figures of the same run: sense-amplifier offset sigma 8.5 mV over 30 fixed-seed samples at
-tt (limit 12); calibrated margins over 10 fixed-seed mismatch samples at tt (mismatch deck) 333.9 mV (match) and 376.0 mV (miss) at worst, each sample with 0 wrong flags and CAL_ERR 0;
-delay-line step 55.2 to 70.3 ps over the seven corners, t0 238 ps at ff_cold, monotonic
-everywhere; the logic's outputs all known after reset in Icarus. Power is the transistors' alone:
-tcam_ctrl runs in Icarus through d_cosim and draws no current in ngspice; the flow's power report
-for it is not built yet.
+Other figures of the same run, each with its source:
 
+| figure | value | source |
+|---|---|---|
+| fast_333: wrong flags at 333 MHz, ss_hot | 0 | extraction, macro deck |
+| sense-amplifier offset sigma, 30 fixed-seed samples at tt | 6.14 mV (limit 12) | extraction, sa_offset |
+| systematic offset, seven corners | -10.4 to -19.3 mV (-12.0 at tt) | extraction, sa_offset |
+| amplifier decision, SAE 50 % to the flag | 432 ps at tt, 697 ps at ss_hot | extraction, sa_offset |
+| memory test with the macro's 333 MHz strobe | 0 repeated decisions at every corner | extraction, sa_offset |
+| calibrated margins, 10 fixed-seed mismatch samples at tt | 292.2 mV (match), 765.8 mV (miss) at worst; 0 wrong flags, CAL_ERR 0 in each | extraction, mismatch deck |
+| drift: calibrated at -40 C and 1.32 V, searching at 125 C and 1.08 V with the code held | ss: code 13, 0 wrong flags, miss margin 211.5 mV, match 297.3 mV; ff: code 12, 0, 304.1 mV, 286.0 mV | extraction, drift bench |
+| delay-line step over the seven corners | 55.15 to 70.28 ps (70 is the project's bound) | schematic, dly_line |
+| delay-line t0 | 237.9 ps at ff_cold, 376.8 ps at ss_cold | schematic, dly_line |
+| logic outputs after reset | all known | Icarus |
+| drawn row | 169.67 x 4.51 um, 765.2 um2; DRC 0, LVS match | layout, signoff/tcam_row.toml |
+
+Power is the transistors' alone: tcam_ctrl runs in Icarus through d_cosim and draws no current in
+ngspice; the flow's power report for it is not built yet.
 
 ## Not characterised yet
 
-The drawn and extracted row, the real-number model and its agreement with the transistors, the
-logic's flow (timing, routing and its power, which the transistor power figure above does not
-include: the logic runs in Icarus through d_cosim and draws no current in ngspice), drift after
-calibration (second review, case 1), and the noise of the clocked amplifier (ngspice's devices are
-silent in a transient; no .noise estimate has been made). signoff/pending lists all but the noise
-estimate, which no row of the specification asks for.
+The real-number model and its agreement with the transistors, the logic's flow (timing, routing
+and its power, which the transistor power figure above does not include), and the noise of the
+clocked amplifier (ngspice's devices are silent in a transient; no .noise estimate has been
+made). signoff/pending lists all but the noise estimate, which no row of the specification asks
+for. The delay line, drivers and phase generator are not drawn: their figures are schematic.

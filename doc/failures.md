@@ -73,7 +73,9 @@ command that showed it.
   extraction; 375 ps on the schematic bench). Cause: the drawn row's routing puts 20.2 and 17.4 fF
   on ON and OP, 12.7 and 11.0 fF on the pair's drains P and Q (signoff extract). With the strobe at
   code 15 and the supply 60 mV down, the flags came 2.46 to 2.58 ns after the edge: 1 wrong flag in
-  the droop searches at ss_hot (open, pending as droop).
+  the droop searches at ss_hot (commit 3acc768, one buf_16, six guard codes). Two buf_16 in
+  parallel and ten guard codes (sign-off run of commit f79a38e): still 1 wrong flag, the flags
+  2.44 to 2.57 ns after the edge, row 0's one-bit miss the last (open, pending as droop).
 - **The kick compensation over-compensated on the drawn row**: offset -27.9 mV at tt (sa_offset on
   the extraction), where the schematic bench, with a 45 fF ML, read +1.1 mV. Cause: the drawn ML
   carries less capacitance than the bench's estimate, so the compensation's charge lifts it more.
