@@ -124,7 +124,10 @@ macro; "schematic" figures come from the hand-written netlists.
      - High
      - References defined as offsets below VDD; the drift bench moves them with its supply
      - Drift bench; ``python3 benches/drift.py --hold-refs`` as a record
-     - The held-reference record was not run this time
+     - References moving with the supply: 0 wrong flags, CAL_ERR 0 (sign-off run of commit
+       f79a38e). Held (``signoff sim signoff/doltag.toml drift --corner ss_hot`` on commit
+       f79a38e with ``--hold-refs``, extraction): the confirming search at 125 C and 1.08 V fails,
+       CAL_ERR 1, 1 wrong flag, match margin 60.5 mV
    * - R3
      - At 333 MHz the next key reaches the array while the amplifiers still decide
      - Medium

@@ -99,6 +99,13 @@ command that showed it.
   strobe in a search cycle. Fix: none in the product (the deck and its schedule are generated
   together and committed together); re-read with the matching schedule.
 
+- **References held while the supply falls fail the confirming search** (a record of the failure
+  that the references' definition avoids; `signoff sim signoff/doltag.toml drift --corner ss_hot`
+  on commit f79a38e with benches/drift.py --hold-refs, extraction): an ss die calibrated at -40 C
+  and 1.32 V (code 13), searching at 125 C and 1.08 V with VREF, VREF_HI and VREF_LO left at their
+  1.32 V levels, reads its match replica as a miss: CAL_ERR 1, 1 wrong flag, match margin
+  60.5 mV. Fix (already in the design): the references are offsets below VDD and follow its slow
+  changes; with them the same bench reads 0 wrong flags and CAL_ERR 0.
 - **The drift deck could not carry the code from one run to the next inside ngspice.** A deck that
   ran a transient, then `alterparam` and `reset` and a second transient, got the new supply but a
   dead logic: after `reset` the d_cosim instance never restarted Icarus, and every tcam_ctrl output
