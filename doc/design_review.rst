@@ -90,7 +90,7 @@ macro; "schematic" figures come from the hand-written netlists.
      - High
      - CAL_DONE rises with CAL_ERR; a set CAL_ERR counts as a wrong flag; project row cal_ok
      - cal_ok at every corner; tb/tb_cal.sv
-     - CAL_ERR 0 at all seven corners (extraction, commit f79a38e); tb_cal 856 checks pass
+     - CAL_ERR 0 at all seven corners (extraction, commit f79a38e); tb_cal 887 checks pass
        (Icarus)
    * - S3
      - Write and idle cycles firing the strobe
@@ -114,7 +114,8 @@ macro; "schematic" figures come from the hand-written netlists.
      - Guard codes too few for drift: an ss die calibrated at -40 C and 1.32 V strobes early at
        125 C and 1.08 V
      - High
-     - Code override pin; drift bench; final code min(earliest + 1 + G, 15) with G = 10
+     - Code override pin; drift bench; final code min(e + G, max(13, e + 4), 15) for the
+       earliest resolving code e, with G = 10
      - Drift bench at ss_hot and ff_hot (project rows drift_function, drift_margin_miss)
      - G = 10: ss code 13, 0 wrong flags, miss margin 211.5 mV; ff code 12, 0 wrong flags,
        304.1 mV (extraction, sign-off run of commit f79a38e). With G = 6 the one-bit miss sat

@@ -24,10 +24,11 @@
 //
 // SAR (earliest code at which MISS_R reads miss), MSB first, each trial two cycles:
 //   r = 0; for b = 3..0 { t = r | 1<<b; search at CODE = t; if MISS_R reads match: r = t }
-//   r = 15: no code resolves -> failure. Otherwise CODE = min(r + 1 + GUARD, 15), GUARD = 10
-//   (ten steps past the earliest resolving code, see GUARD below), and a confirming search, which
-//   needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1 there raises CODE by one and confirms again, at
-//   most twice and never past 15; MATCH_R = 0 fails at once (a later code only loses match).
+//   r = 15: no code resolves -> failure. Otherwise, with e = r + 1 the earliest resolving code,
+//   CODE = min(e + GUARD, max(LATEST, e + HOT_GUARD), 15), GUARD = 10, LATEST = 13, HOT_GUARD = 4
+//   (see below), and a confirming search, which needs MATCH_R = 1 and MISS_R = 0. MISS_R = 1
+//   there raises CODE by one and confirms again, at most twice and never past 15; MATCH_R = 0
+//   fails at once (a later code only loses match).
 //   Code 0 is never chosen: a replica that resolves at code 0 gets code 1, one step late, which
 //   is the safe side for a miss.
 //   Any failure: CAL_ERR = 1, CODE = 15 (the latest strobe) and CAL_DONE = 1.
@@ -87,6 +88,12 @@ module tcam_ctrl (
     // (ss), and a held code 9 left the one-bit miss 128 mV above VREF at the sampling instant
     // with six guard codes; about 60 mV a code at ss_hot puts 80 mV four codes later, so ten.
     localparam logic [4:0]  GUARD     = 5'd10;
+    // No die needs a later code than the slowest corner's: ss at 125 C and 1.08 V resolves at
+    // code 9, and at code 13 its one-bit miss is 211 mV below VREF (drift bench, code held). Code
+    // 15 there put the flags past 2.5 ns in the droop searches. A die resolving later than 9 (out
+    // of the corners) still gets four codes past its own.
+    localparam logic [4:0]  LATEST    = 5'd13;
+    localparam logic [4:0]  HOT_GUARD = 5'd4;
 
     typedef enum logic [2:0] {
         S_W16,    // write the match replica (row 16) with KCAL
@@ -143,6 +150,17 @@ module tcam_ctrl (
     // t = r | (1 << b) for the trial bit b
     function automatic logic [3:0] trial(input logic [3:0] rr, input logic [1:0] b);
         trial = rr | (4'd1 << b);
+    endfunction
+
+    // min(e + GUARD, max(LATEST, e + HOT_GUARD), 15) for the earliest resolving code e = rr + 1
+    function automatic logic [3:0] final_code(input logic [3:0] rr);
+        logic [4:0] e, g, cap;
+        e   = {1'b0, rr} + 5'd1;
+        g   = e + GUARD;
+        cap = (e + HOT_GUARD > LATEST) ? e + HOT_GUARD : LATEST;
+        if (cap > 5'd15) cap = 5'd15;
+        if (g > cap) g = cap;
+        final_code = 4'(g);
     endfunction
 
     always_comb begin
@@ -209,9 +227,8 @@ module tcam_ctrl (
                         done_n  = 1'b1;
                         state_n = S_DONE;
                     end else begin
-                        // earliest resolving code plus the guard, no later than 15
-                        code_n    = ({1'b0, r_n} + 5'd1 + GUARD > 5'd15) ? 4'd15
-                                    : (r_n + 4'd1 + GUARD[3:0]);
+                        // earliest resolving code plus the guard, no later than the latest
+                        code_n    = final_code(r_n);
                         confirm_n = 1'b1;
                         op        = OP_SEARCH;
                         state_n   = S_READ;

@@ -42,6 +42,8 @@ module tb_cal;
     end
 
     int passed = 0, failed = 0;
+    // expected code for each threshold T of the sweep, written out by hand
+    int sweep_code [0:16] = '{11, 11, 12, 13, 13, 13, 13, 13, 13, 13, 14, 15, 15, 15, 15, 15, 15};
 
     task automatic check(input string what, input bit ok);
         if (ok) passed++;
@@ -69,7 +71,10 @@ module tb_cal;
             code = 15; err = 1; edges = 13;
             return;
         end
-        c = (r + 1 + 10 > 15) ? 15 : r + 1 + 10;  // ten guard codes past the earliest
+        // ten guard codes past the earliest, no later than 13 unless four past the earliest is
+        c = r + 1 + 10;
+        if (c > 13 && c > r + 1 + 4) c = (r + 1 + 4 > 13) ? r + 1 + 4 : 13;
+        if (c > 15) c = 15;
         tries = 0; confirms = 0;
         forever begin
             bit miss_reads_match;
@@ -192,17 +197,19 @@ module tb_cal;
     endtask
 
     initial begin
-        // Hand table: code = min(max(T, 1) + 10, 15) for T = 0..15 (code 0 is never tested; ten
-        // guard codes), T = 16 fails.
+        // Hand table: e = max(T, 1) (code 0 is never tested), code = min(e + 10, max(13, e + 4),
+        // 15): T = 0..3 give 11, 11, 12, 13; T = 4..9 give 13; T = 10 gives 14; T = 11..15 give
+        // 15; T = 16 fails.
         for (int t = 0; t <= 16; t++)
-            run_case("sweep", t, 0, 16, (t == 16) ? 15 : (((t == 0) ? 1 : t) + 10 > 15 ? 15 : ((t == 0) ? 1 : t) + 10), t == 16);
+            run_case("sweep", t, 0, 16, sweep_code[t], t == 16);
         // Confirmation retries: the miss replica still reads match at 1, 2 or 3 confirmations.
         run_case("retry once", 2, 1, 16, 13, 0);
         run_case("retry twice", 2, 2, 16, 14, 0);
         run_case("retries exhausted", 2, 3, 16, 15, 1);
-        run_case("retry stops at 15", 4, 2, 16, 15, 1);
-        run_case("retry reaches 15", 4, 1, 16, 15, 0);
-        run_case("no retry past 15", 5, 1, 16, 15, 1);
+        run_case("retry from the latest code", 6, 1, 16, 14, 0);
+        run_case("retry stops at 15", 10, 2, 16, 15, 1);
+        run_case("retry reaches 15", 10, 1, 16, 15, 0);
+        run_case("no retry past 15", 11, 1, 16, 15, 1);
         // Match replica failures: at the first confirmation, and after a retry.
         run_case("match fails", 2, 0, 12, 15, 1);
         run_case("match fails on retry", 2, 1, 13, 15, 1);

@@ -75,7 +75,13 @@ command that showed it.
   code 15 and the supply 60 mV down, the flags came 2.46 to 2.58 ns after the edge: 1 wrong flag in
   the droop searches at ss_hot (commit 3acc768, one buf_16, six guard codes). Two buf_16 in
   parallel and ten guard codes (sign-off run of commit f79a38e): still 1 wrong flag, the flags
-  2.44 to 2.57 ns after the edge, row 0's one-bit miss the last (open, pending as droop).
+  2.44 to 2.57 ns after the edge, row 0's one-bit miss the last. Cause: the ten guard codes put
+  the strobe at code 15 at ss_hot, four codes later than any die needs (the slowest corner
+  resolves at code 9, and the drift bench reads its one-bit miss 211 mV below VREF at code 13).
+  Fix: the final code is no later than 13 unless four past the earliest resolving code is later
+  (tcam_ctrl LATEST, HOT_GUARD). The macro deck at ss_hot with the code override at 13 (commit
+  df454ea's deck, extraction, one run): 0 wrong flags in the droop searches, the flags at most
+  2.44 ns after the edge, flag delay 2.23 ns, miss margin 199.1 mV.
 - **The kick compensation over-compensated on the drawn row**: offset -27.9 mV at tt (sa_offset on
   the extraction), where the schematic bench, with a 45 fF ML, read +1.1 mV. Cause: the drawn ML
   carries less capacitance than the bench's estimate, so the compensation's charge lifts it more.
