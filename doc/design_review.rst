@@ -28,14 +28,14 @@ macro; "schematic" figures come from the hand-written netlists.
      - Macro deck (complementary words in neighbouring rows, calibration from power-up); write
        margin row
      - 0 wrong flags and CAL_ERR 0 at all seven corners, write margin 178.0 ps (ff_cold) to
-       367.9 ps (ss_hot) (extraction, macro deck, sign-off run of commit f79a38e)
+       367.9 ps (ss_hot) (extraction, macro deck, sign-off run of commit 7802227)
    * - DR2
      - PRE_N opens while SEN is high at CLK fall; power 1.2 to 1.4 mW
      - Medium
      - Non-overlapping phases by logic (PRE_N = CLK or SEN, SEN = CLK and PRE_N and not SAEd)
      - Macro deck: phase_overlap_ps (project row), power at tt
-     - Overlap 0 ps at all seven corners, gap 78 to 193 ps; power 1.367 mW at tt (extraction,
-       sign-off run of commit f79a38e). Open: at 333 MHz with a late strobe PRE_N falls 70 to
+     - Overlap 0 ps at all seven corners, gap 78 to 191 ps; power 1.360 mW at tt (extraction,
+       sign-off run of commit 7802227). Open: at 333 MHz with a late strobe PRE_N falls 70 to
        150 ps before the search lines (benches/drivers.sp, schematic); fast_333 reads 0 wrong
        flags all the same
    * - DR3
@@ -43,42 +43,42 @@ macro; "schematic" figures come from the hand-written netlists.
      - High
      - DH = 120 mV + 3 sigma (VREF_HI = VREF + 145 mV), VREF = VDD - 0.25 V, CODE = 15 on CAL_ERR
      - cal_cycles, cal_ok and function at ss_cold and ss_hot
-     - CAL_ERR 0 at all seven corners, code 15 confirmed at ss_cold and ss_hot (extraction,
-       sign-off run of commit f79a38e)
+     - CAL_ERR 0 at all seven corners, code 13 confirmed at ss_hot (extraction,
+       sign-off run of commit 7802227)
    * - DR4
      - Miss replica decides after the strobe; VREF dips more than VREF_LO
      - High
      - Matched strobe depth to rows and replicas; reference decoupling scaled to the amplifiers
      - margin_miss, margin_match at every corner
-     - margin_miss 311.1 mV worst (ss_hot), margin_match 266.1 mV worst (ff_hot), read at the
-       sampling instant (extraction, sign-off run of commit f79a38e)
+     - margin_miss 199.4 mV worst (ss_hot), margin_match 266.1 mV worst (ff_hot), read at the
+       sampling instant (extraction, sign-off run of commit 7802227)
    * - DR5
      - Row and replica discharge differ by 30 to 45 mV at the strobe
      - Medium
      - Compare stacks 0.5 um (3.3 times minimum)
      - Mismatch deck, mc_margin_match and mc_margin_miss over 10 samples
-     - 292.2 mV (match) and 765.8 mV (miss) at worst over 10 samples at tt (extraction, sign-off
-       run of commit f79a38e)
+     - 293.3 mV (match) and 642.3 mV (miss) at worst over 10 samples at tt (extraction, sign-off
+       run of commit 7802227)
    * - DR6
      - Offset budget spent on the input pair alone (14 mV against 12)
      - Medium
      - Offset terms in quadrature: pair 1.19 um2, latch NMOS 1.2 um2, latch PMOS 0.3 um2
      - sa_sigma over 30 samples
-     - 6.14 mV (extraction, sign-off run of commit f79a38e); 7.38 mV on the schematic bench
+     - 6.14 mV (extraction, sign-off run of commit 7802227); 7.38 mV on the schematic bench
    * - DR7
      - Delay-line step too coarse at ff_cold or too short at ss_hot
      - Medium
      - Switched-capacitor ramp, one unit a step; charge step for t0
      - dly_line bench at every corner (project rows)
      - Steps 55.15 to 70.28 ps (dly_tstep_max pending), t0 237.9 ps at ff_cold, monotonic
-       (schematic, sign-off run of commit f79a38e)
+       (schematic, sign-off run of commit 7802227)
    * - DR8
      - CI over its time
      - Medium
      - Droop searches only at the droop corners; short mismatch deck; xtrtol 2 and a 70 ps step
      - One timed whole sign-off run
-     - CI 88 minutes, 5,273 s of it the two sign-off runs (commit f79a38e): within the 120 a run
-       may take, over the 45-minute target; open
+     - CI 88.6 minutes, 5,314 s of it ``make test`` (sign-off run of commit 7802227): within the
+       120 a run may take, over the 45-minute target; open
    * - S1
      - Code frozen at power-up against later drift: a one-bit miss read as a match
      - High
@@ -90,14 +90,14 @@ macro; "schematic" figures come from the hand-written netlists.
      - High
      - CAL_DONE rises with CAL_ERR; a set CAL_ERR counts as a wrong flag; project row cal_ok
      - cal_ok at every corner; tb/tb_cal.sv
-     - CAL_ERR 0 at all seven corners (extraction, commit f79a38e); tb_cal 887 checks pass
+     - CAL_ERR 0 at all seven corners (extraction, commit 7802227); tb_cal 887 checks pass
        (Icarus)
    * - S3
      - Write and idle cycles firing the strobe
      - Medium
      - DLI = CLK and SRCH
      - Macro deck: flags held through a write and an idle cycle
-     - 0 wrong flags at all seven corners (extraction, sign-off run of commit f79a38e)
+     - 0 wrong flags at all seven corners (extraction, sign-off run of commit 7802227)
    * - S4
      - One noisy confirming search failing a good die
      - Low
@@ -109,7 +109,7 @@ macro; "schematic" figures come from the hand-written netlists.
      - Medium
      - None yet: the flow and its power report are not built
      - signoff/pending (power_logic)
-     - Transistors only: 1.367 mW at tt (extraction, sign-off run of commit f79a38e)
+     - Transistors only: 1.360 mW at tt (extraction, sign-off run of commit 7802227)
    * - R1
      - Guard codes too few for drift: an ss die calibrated at -40 C and 1.32 V strobes early at
        125 C and 1.08 V
@@ -118,7 +118,7 @@ macro; "schematic" figures come from the hand-written netlists.
        earliest resolving code e, with G = 10
      - Drift bench at ss_hot and ff_hot (project rows drift_function, drift_margin_miss)
      - G = 10: ss code 13, 0 wrong flags, miss margin 211.5 mV; ff code 12, 0 wrong flags,
-       304.1 mV (extraction, sign-off run of commit f79a38e). With G = 6 the one-bit miss sat
+       304.1 mV (extraction, sign-off run of commit 7802227). With G = 6 the one-bit miss sat
        128 mV (ss) and 24 mV (ff) above VREF (commit 3acc768)
    * - R2
      - References held while the supply falls: a full match 10 mV above VREF reads miss
@@ -126,7 +126,7 @@ macro; "schematic" figures come from the hand-written netlists.
      - References defined as offsets below VDD; the drift bench moves them with its supply
      - Drift bench; ``python3 benches/drift.py --hold-refs`` as a record
      - References moving with the supply: 0 wrong flags, CAL_ERR 0 (sign-off run of commit
-       f79a38e). Held (``signoff sim signoff/doltag.toml drift --corner ss_hot`` on commit
+       7802227). Held (``signoff sim signoff/doltag.toml drift --corner ss_hot`` on commit
        f79a38e with ``--hold-refs``, extraction): the confirming search at 125 C and 1.08 V fails,
        CAL_ERR 1, 1 wrong flag, match margin 60.5 mV
    * - R3
@@ -135,25 +135,25 @@ macro; "schematic" figures come from the hand-written netlists.
      - sl_drv latches the column levels while SEN is high
      - benches/drivers.sp sl_glitch_mv; fast_333 with alternating keys
      - Glitch 337 mV before, 0.44 mV after (schematic, ss_hot, 333 MHz); fast_333 0 wrong flags
-       (extraction, sign-off run of commit f79a38e; 18 in the first build)
+       (extraction, sign-off run of commit 7802227; 18 in the first build)
    * - R4
      - The amplifier's memory test used a strobe the macro does not give
      - High
      - sa_offset driven with the macro's SAE at ss_hot and 333 MHz; reset PMOS 1.0 um
      - sa_offset mem_wrong (project row sa_memory), reset_left_mv
      - 0.3 um: 4 of 6 repeated, 316 mV left (schematic); 1.0 um: 0 at all seven corners
-       (extraction, sign-off run of commit f79a38e)
+       (extraction, sign-off run of commit 7802227)
    * - R5
      - CI time counted in cycles, not CPU time
      - Medium
      - Each bench's time recorded from one timed whole sign-off run
      - The sign-off run in README
-     - Per-bench CPU minutes and CI's 88 minutes in README (sign-off run of commit f79a38e)
+     - Per-bench CPU minutes and CI's 88.6 minutes in README (sign-off run of commit 7802227)
    * - R6
      - Margins read on the amplifier's own kick, at SAE 50 %
      - Medium
      - Margins read when SAE at the amplifiers crosses the tail's threshold; kick printed apart
      - Macro deck (margins, kick_mv); sa_offset (kick_pre_mv, kick_mv)
-     - Kick 187 to 284 mV in the macro (extraction, sign-off run of commit f79a38e); sa_offset
+     - Kick 185 to 284 mV in the macro (extraction, sign-off run of commit 7802227); sa_offset
        on the extraction at tt 24.6 mV before the instant, 147.7 mV after it: over the plan's
        50 mV, open

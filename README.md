@@ -38,7 +38,7 @@ d_cosim with Icarus) sets from a full-match and a one-bit-miss replica row.
 ## Results
 
 Every figure below comes from the sign-off runs `signoff run signoff/doltag.toml` and `signoff run
-signoff/tcam_row.toml` of commit f79a38e, made by .ci/run in a fresh clone on 2026-12-25. Its
+signoff/tcam_row.toml` of commit 7802227, made by .ci/run in a fresh clone on 2026-12-25. Its
 source is the **extraction**: every deck simulates the drawn matchline row (layout/tcam_row.py,
 extracted for capacitance by the sign-off) as each of the 18 rows, with the rest of the macro on
 its hand-written netlists (drivers, delay line, phase generator, references); the dly_line rows
@@ -56,20 +56,20 @@ the corners).
 | function_tt: wrong flags, tt | 0 | 0 | yes |
 | function: wrong flags, every corner | 0 | 0 at all seven | yes |
 | cal_cycles | at most 40 | 14 at all seven | yes |
-| flag_delay (worst word and key) | at most 2.5 ns | 2.435 ns at ss_cold (1.441 at ff_cold to 2.435) | yes |
-| margin_match | at least 120 mV | 266.1 mV at ff_hot (266.1 to 284.7) | yes |
-| margin_miss | at least 120 mV | 311.1 mV at ss_hot (311.1 to 1,030) | yes |
-| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ff_hot, **1 at ss_hot** | no (pending) |
-| power, random keys at 200 MHz, tt | at most 1.5 mW | 1.367 mW (transistors; the logic in d_cosim draws none) | yes |
+| flag_delay (worst word and key) | at most 2.5 ns | 2.310 ns at ss_cold (1.441 at ff_cold to 2.310) | yes |
+| margin_match | at least 120 mV | 266.1 mV at ff_hot (266.1 to 282.9) | yes |
+| margin_miss | at least 120 mV | 199.4 mV at ss_hot (199.4 to 1,030) | yes |
+| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ss_hot and ff_hot (the last flag 2.44 ns after the edge at ss_hot) | yes |
+| power, random keys at 200 MHz, tt | at most 1.5 mW | 1.360 mW (transistors; the logic in d_cosim draws none) | yes |
 | sa_sigma, 30 samples at tt | at most 12 mV | 6.14 mV | yes |
-| mc_margin_match, 10 samples at tt | at least 80 mV | 292.2 mV worst (292.2 to 295.6) | yes |
-| mc_margin_miss, 10 samples at tt | at least 80 mV | 765.8 mV worst (765.8 to 829.0) | yes |
+| mc_margin_match, 10 samples at tt | at least 80 mV | 293.3 mV worst (293.3 to 297.2) | yes |
+| mc_margin_miss, 10 samples at tt | at least 80 mV | 642.3 mV worst (642.3 to 763.3) | yes |
 | fast_333 (stretch): wrong flags at 333 MHz, ss_hot | 0 | 0 | yes |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | yes |
 | model_agreement, logic_bench, logic_setup, logic_hold, logic_routed | | not measured: no model, no model bench, no flow | no (pending) |
 | project row cal_first_min / cal_first_max | 2 / 11 | 2 (ff_cold) to 9 (ss_hot) | yes |
 | project row cal_ok (CAL_ERR) | 0 | 0 at all seven | yes |
-| project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 78 to 193 ps) | yes |
+| project row phase_overlap | at most 0 ps | 0 ps at all seven (gap 78 to 191 ps) | yes |
 | project row write_margin | at least 100 ps | 178.0 ps at ff_cold (178.0 to 367.9) | yes |
 | project row sa_memory (333 MHz strobe of the macro) | 0 | 0 at all seven | yes |
 | project rows drift_function / drift_margin_miss, ss and ff | 0 / at least 80 mV | 0 / 211.5 mV (ss), 304.1 mV (ff) | yes |
@@ -81,13 +81,16 @@ the corners).
 
 Context (printed, not judged), same run: the calibration's earliest resolving code (cal_first) is
 2 at ff_cold, 3 at ff_hot, 5 at tt and fs, 6 at sf, 7 at ss_cold and 9 at ss_hot; the final code
-is cal_first + 10 guard codes, no later than 15: 12 at ff_cold, 13 at ff_hot and 15 elsewhere. The
+is cal_first + 10 guard codes, no later than 13 (or cal_first + 4 where that is later): 12 at
+ff_cold and 13 elsewhere. The
 margins at the fixed mid-code 8 before calibration: match 305 to 316 mV, miss -141 mV (ss_hot, where
 code 8 is before the replica resolves) to 826 mV. The strobe's kick, the largest move of a matching
-ML after the sampling instant while SAE is high, is 187 to 284 mV (sa_offset on the extraction at
+ML after the sampling instant while SAE is high, is 185 to 284 mV (sa_offset on the extraction at
 tt: 24.6 mV before the instant, 147.7 mV after it; the plan asked for about 50 mV, open). The
 amplifier on the extraction decides in 432 ps at tt and 697 ps at ss_hot (SAE 50 % to the flag,
-sa_offset) and has a -12.0 mV systematic offset at tt (-10.4 to -19.3 mV over the corners).
+sa_offset) and has a -12.0 mV systematic offset at tt (-10.4 to -19.3 mV over the corners). At
+333 MHz (ss_hot, the stretch point) the flags are all right and the miss margin is 105.9 mV (no
+row judges the margins there).
 
 Three search cycles of the macro at tt and at ss_hot, 200 MHz (extraction, the same sign-off run;
 made by doc/plot_macro.py):
@@ -128,28 +131,29 @@ it in all 16 bits, 16 fixed-seed random keys; a write and an idle cycle that mus
 and 8 droop searches at ss_hot and ff_hot only; the mismatch deck 25 (reset 3, calibration 16,
 writes 4, searches 2); each of the drift bench's two runs 17.
 
-Cost, from the sign-off run of commit f79a38e (.ci/run in a fresh clone, 8 cores; each run on one
+Cost, from the sign-off run of commit 7802227 (.ci/run in a fresh clone, 8 cores; each run on one
 ngspice thread, so a run's time is its CPU time, measured from its run folder):
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| macro, seven corners at 200 MHz | 7 | 241.6 | 38.5 (ff_hot, with the droop searches); 34.4 at ss_hot |
-| macro at ss_hot, 333 MHz (fast_333) | 1 | 24.5 | 24.5 (it ran alone at the end) |
-| mismatch, 10 samples at tt | 10 | 113.3 | 11.6 |
-| sa_offset, seven corners and 30 samples | 37 | 110.8 | 3.7 |
-| drift, ss and ff (two ngspice runs each) | 2 | 30.5 | 16.0 |
-| dly_line, seven corners | 7 | 2.5 | 0.4 |
-| planted fault sa_pair (sa_offset, 30 samples) | 30 | 78.8 | 2.7 |
-| tcam_row.toml: row bench, seven corners; DRC, LVS, extraction | 7 | 1.2 | 0.2 |
+| macro, seven corners at 200 MHz | 7 | 243.2 | 38.9 (ff_hot, with the droop searches); 34.8 at ss_hot |
+| macro at ss_hot, 333 MHz (fast_333) | 1 | 25.2 | 25.2 (it ran alone at the end) |
+| mismatch, 10 samples at tt | 10 | 107.2 | 10.9 |
+| sa_offset, seven corners and 30 samples | 37 | 101.9 | 3.0 |
+| drift, ss and ff (two ngspice runs each) | 2 | 30.3 | 15.9 |
+| dly_line, seven corners | 7 | 2.3 | 0.3 |
+| planted fault sa_pair (sa_offset, 30 samples) | 30 | 87 | 3.3 |
+| tcam_row.toml: row bench, seven corners; DRC, LVS, extraction | 7 | 1.4 | 0.2 |
 
 CI's wall time for that run (.ci/run, whole, in a fresh clone with a copy of the shared documents
-beside it): 5,273 s for the two sign-off runs and 88 minutes in all (601 CPU minutes), against
-the target of 45 minutes and within the 120 that a run may take. The target is missed because
-eight macro runs of 34 to 38 minutes each share eight cores, and the 333 MHz run starts only after
-them and the mismatch samples, so it runs alone for 24 minutes. A macro run at ss_hot took 34.4
-minutes with eight runs sharing the cores, against the 25-minute target for one run on one thread;
-the single-thread time of the adopted deck at ss_hot was 22 minutes on the first build's design.
-The benches' `minutes` in signoff/doltag.toml are set from these runs with room.
+beside it): 5,314 s for `make test` and 88.6 minutes in all (597 CPU minutes), against the target
+of 45 minutes and within the 120 that a run may take; the run of commit f79a38e took 88 minutes.
+The target is missed because eight macro runs of 34 to 39 minutes each share eight cores, and the
+333 MHz run starts only after them and the mismatch samples, so it runs alone for 25 minutes. A
+macro run at ss_hot took 34.8 minutes with eight runs sharing the cores, and 31.4 minutes on one
+thread with one other run beside it (the run with the code override at 13, doc/failures.md),
+against the 25-minute target; the adopted settings took 22 minutes at ss_hot on the first build's
+design. The benches' `minutes` in signoff/doltag.toml are set from these runs with room.
 
 Feedback and start-up: the design has no linear feedback amplifier (the StrongARM latch and the
 keeper regenerate by design) and no self-biased block (the delay line mirrors the bench's IBIAS),

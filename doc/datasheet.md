@@ -62,27 +62,26 @@ the sign-off run named under it.
 ## Performance
 
 Extraction (the drawn row as each of the 18 rows, the rest on the hand-written netlists), macro
-deck (benches/macro.sp), sign-off run of commit f79a38e by .ci/run in a fresh clone (2026-12-25).
+deck (benches/macro.sp), sign-off run of commit 7802227 by .ci/run in a fresh clone (2026-12-25).
 Margins are read on every written word at the sampling instant: where SAE at the amplifiers
 crosses the tail NMOS's threshold (vt_cc at L = 0.13 um), when the amplifier starts to sample and
 before its own kick. The specification asks for 0 wrong flags, 120 mV each way, a flag delay of at
 most 2.5 ns and at most 1.5 mW at tt; the project's rows ask for cal_first between 2 and 11 and a
-write margin of at least 100 ps. Every figure below meets its limit except the droop searches at
-ss_hot.
+write margin of at least 100 ps. Every figure below meets its limit.
 
 | corner | wrong flags | cal cycles | cal_first | code | flag delay (ns) | margin match (mV) | margin miss (mV) | kick (mV) | write margin (ps) | droop wrong flags | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 14 | 5 | 15 | 1.865 | 277.1 | 825.2 | 235.6 | 256.1 | not run | 1.367 |
-| ss_cold | 0 | 14 | 7 | 15 | 2.435 | 284.7 | 443.7 | 186.5 | 241.3 | not run | 1.053 |
-| ss_hot | 0 | 14 | 9 | 15 | 2.345 | 278.8 | 311.1 | 205.6 | 367.9 | **1** | 1.095 |
+| tt | 0 | 14 | 5 | 13 | 1.735 | 276.3 | 713.9 | 235.5 | 256.2 | not run | 1.360 |
+| ss_cold | 0 | 14 | 7 | 13 | 2.310 | 282.9 | 379.2 | 185.2 | 241.3 | not run | 1.049 |
+| ss_hot | 0 | 14 | 9 | 13 | 2.227 | 280.2 | 199.4 | 205.5 | 367.9 | 0 | 1.091 |
 | ff_cold | 0 | 14 | 2 | 12 | 1.441 | 278.0 | 1,030.3 | 275.1 | 178.0 | not run | 1.685 |
 | ff_hot | 0 | 14 | 3 | 13 | 1.570 | 266.1 | 957.0 | 283.8 | 253.3 | 0 | 1.803 |
-| sf | 0 | 14 | 6 | 15 | 1.817 | 272.9 | 580.2 | 235.4 | 291.2 | not run | 1.407 |
-| fs | 0 | 14 | 5 | 15 | 1.963 | 268.7 | 793.3 | 250.4 | 306.6 | not run | 1.420 |
+| sf | 0 | 14 | 6 | 13 | 1.707 | 273.6 | 461.8 | 237.4 | 291.2 | not run | 1.401 |
+| fs | 0 | 14 | 5 | 13 | 1.832 | 269.0 | 697.7 | 251.2 | 306.6 | not run | 1.415 |
 
 The droop searches (the supply stepped 60 mV down across the strobe) run at ss_hot and ff_hot,
-the two 125 C ends of the supply. At ss_hot the flags then arrive 2.44 to 2.57 ns after the edge,
-and row 0's one-bit miss falls at 2.57 ns, after the 2.5 ns read: 1 wrong flag (open). Power is
+the two 125 C ends of the supply; the flags then arrive 2.30 to 2.44 ns after the edge at ss_hot
+and 1.61 to 1.64 ns at ff_hot, all right. Power is
 the specification's figure at tt; the other corners' power is printed for reference. The kick is
 the largest move of a matching ML after the sampling instant while SAE is high (printed, not
 judged; about 50 mV was the plan's aim).
@@ -96,7 +95,7 @@ Other figures of the same run, each with its source:
 | systematic offset, seven corners | -10.4 to -19.3 mV (-12.0 at tt) | extraction, sa_offset |
 | amplifier decision, SAE 50 % to the flag | 432 ps at tt, 697 ps at ss_hot | extraction, sa_offset |
 | memory test with the macro's 333 MHz strobe | 0 repeated decisions at every corner | extraction, sa_offset |
-| calibrated margins, 10 fixed-seed mismatch samples at tt | 292.2 mV (match), 765.8 mV (miss) at worst; 0 wrong flags, CAL_ERR 0 in each | extraction, mismatch deck |
+| calibrated margins, 10 fixed-seed mismatch samples at tt | 293.3 mV (match), 642.3 mV (miss) at worst; 0 wrong flags, CAL_ERR 0 in each | extraction, mismatch deck |
 | drift: calibrated at -40 C and 1.32 V, searching at 125 C and 1.08 V with the code held | ss: code 13, 0 wrong flags, miss margin 211.5 mV, match 297.3 mV; ff: code 12, 0, 304.1 mV, 286.0 mV | extraction, drift bench |
 | delay-line step over the seven corners | 55.15 to 70.28 ps (70 is the project's bound) | schematic, dly_line |
 | delay-line t0 | 237.9 ps at ff_cold, 376.8 ps at ss_cold | schematic, dly_line |

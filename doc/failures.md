@@ -81,7 +81,9 @@ command that showed it.
   Fix: the final code is no later than 13 unless four past the earliest resolving code is later
   (tcam_ctrl LATEST, HOT_GUARD). The macro deck at ss_hot with the code override at 13 (commit
   df454ea's deck, extraction, one run): 0 wrong flags in the droop searches, the flags at most
-  2.44 ns after the edge, flag delay 2.23 ns, miss margin 199.1 mV.
+  2.44 ns after the edge, flag delay 2.23 ns, miss margin 199.1 mV; the sign-off run of commit
+  7802227, with the SAR: 0 wrong flags in the droop searches at ss_hot and ff_hot, the flags 2.30
+  to 2.44 ns after the edge at ss_hot.
 - **The kick compensation over-compensated on the drawn row**: offset -27.9 mV at tt (sa_offset on
   the extraction), where the schematic bench, with a 45 fF ML, read +1.1 mV. Cause: the drawn ML
   carries less capacitance than the bench's estimate, so the compensation's charge lifts it more.
