@@ -1,5 +1,8 @@
-# Doltag: make targets. `make macro` is the main job (the whole macro at tt); `make test` is what
-# CI runs (.ci/run). Long sweeps are targets of their own, run by hand, results recorded in doc/.
+# ==================================================================================================
+# Makefile  Doltag build, simulation and test targets
+# ==================================================================================================
+# `make macro` is the main job (the whole macro at tt); `make test` is what CI runs (.ci/run).
+# Long sweeps are targets of their own, run by hand, results recorded in doc/.
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff

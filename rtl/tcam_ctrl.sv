@@ -1,5 +1,7 @@
+// ==================================================================================================
+// tcam_ctrl.sv  control logic: registers, row decoder, SAR calibration
+// ==================================================================================================
 `timescale 1ns/1ps
-// tcam_ctrl: control logic of the Doltag ternary CAM macro.
 //
 // Negedge input registers, the 4-to-18 row decoder, the key and data mux and the SAR
 // calibration of the sense-strobe delay code.

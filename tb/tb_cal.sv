@@ -1,5 +1,7 @@
+// ==================================================================================================
+// tb_cal.sv  SAR calibration against a table of replica answers
+// ==================================================================================================
 `timescale 1ns/1ps
-// Self-checking bench of the SAR calibration against a table of replica answers.
 // For every threshold T = 0..16 (the miss replica resolves at CODE >= T), then the confirmation
 // retry cases and the match-replica failures, it resets tcam_ctrl, runs the calibration and
 // checks CODE, CAL_DONE, CAL_ERR, the falling-edge count from RST_N rising to CAL_DONE, the CODE
@@ -71,7 +73,8 @@ module tb_cal;
             code = 15; err = 1; edges = 13;
             return;
         end
-        // ten guard codes past the earliest, no later than 13 unless four past the earliest is
+        // ten guard codes past the earliest; no later than 13, or four past the earliest where
+        // that is later; never past 15
         c = r + 1 + 10;
         if (c > 13 && c > r + 1 + 4) c = (r + 1 + 4 > 13) ? r + 1 + 4 : 13;
         if (c > 15) c = 15;

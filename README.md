@@ -120,8 +120,8 @@ macro runs, each on one thread:
 | reltol 2e-3, xtrtol 7, 100 ps | ss_hot / tt | margin_match -15 mV, margin_miss +9.5 mV, flag delay +24 ps / stopped with 'timestep too small' at 250.8 ns | | 17 |
 | reltol 2e-3, trtol 1, 200 ps | ss_hot | stopped with 'timestep too small' at 1.26 ns (the supply ramp) | | |
 
-The tt rows are runs of commit fe736ba; the ss_hot rows are runs of the first build's design
-(schematic), before the drawn row. The 'timestep too small' stops were met only with settings not
+The tt rows are runs of commit fe736ba (schematic, before the drawn row); the ss_hot rows are
+runs of the first build's design (schematic). The 'timestep too small' stops were met only with settings not
 adopted; they are avoided, not cured at their cause, which was not found. The adopted settings
 keep every judged figure within 5 mV and 10 ps of the reference at tt and ss_hot.
 

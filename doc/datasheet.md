@@ -49,15 +49,15 @@ the sign-off run named under it.
 - **Calibration**, after RST_N rises: the logic writes row 16 with KCAL = 0xA5C3 and row 17 with
   KCAL but bit 0 (the cell farthest from the amplifier) inverted, then searches KCAL: four SAR
   trials, two cycles each, find the earliest code at which the one-bit-miss replica (against
-  VREF_LO) reads miss, e; the code is then e + 10 (ten guard codes that cover a die calibrated
-  at -40 C and 1.32 V and searching at 125 C and 1.08 V), but no later than 13, or e + 4 where
-  that is later, and never past 15 (the slowest corner resolves at 9, and code 13 leaves its
-  one-bit miss 211 mV below VREF); a confirming search at that code needs the match replica (against VREF_HI) to read match and the miss replica miss. A
-  miss replica still reading match there raises the code by one and confirms again (at most
-  twice). CAL_DONE rises 15 falling edges after RST_N rises (at most 19 with retries; limit 40).
-  Any failure sets CAL_ERR and CODE = 15. With OVR_EN high at reset release the SAR is skipped:
-  CODE = OVR_CODE, one confirming search without retry, CAL_DONE after 7 edges, and CODE keeps
-  OVR_CODE whatever that search reads (CAL_ERR reports it).
+  VREF_LO) reads miss, e; the code is then e + 10 (ten guard codes that cover a die calibrated at
+  -40 C and 1.32 V and searching at 125 C and 1.08 V), but no later than 13, or e + 4 where that is
+  later, and never past 15 (the slowest corner resolves at 9, and code 13 leaves its one-bit miss
+  211 mV below VREF); a confirming search at that code needs the match replica (against VREF_HI) to
+  read match and the miss replica miss. A miss replica still reading match there raises the code by
+  one and confirms again (at most twice). CAL_DONE rises 15 falling edges after RST_N rises (at
+  most 19 with retries; limit 40). Any failure sets CAL_ERR and CODE = 15. With OVR_EN high at
+  reset release the SAR is skipped: CODE = OVR_CODE, one confirming search without retry, CAL_DONE
+  after 7 edges, and CODE keeps OVR_CODE whatever that search reads (CAL_ERR reports it).
 
 ## Performance
 
