@@ -36,10 +36,10 @@ of the 18 rows, with the other blocks on their hand-written netlists) unless the
 |---|---|---|---|
 | function_tt, function: wrong flags | 0 | 0 at tt, ss_cold, ff_cold, sf, fs (sign-off run) and ss_hot (run by hand); ff_hot not measured on this commit | yes where measured; ff_hot open |
 | cal_cycles | at most 40 | 14 at every corner run | yes |
-| flag_delay (worst word and key) | at most 2.5 ns | 2.248 ns at ss_hot (1.436 to 2.248) | yes |
+| flag_delay (worst word and key, 10 fF on each MATCH pin) | at most 2.5 ns | 2.248 ns at ss_hot (1.436 to 2.248) | yes |
 | margin_match | at least 120 mV | 269.7 mV at fs (269.7 to 286.9) | yes |
 | margin_miss | at least 120 mV | 205.6 mV at ss_hot (205.6 to 1,027) | yes |
-| droop: wrong flags with a 60 mV step at the strobe | 0 | 0 at ss_hot (last flag 2.474 ns, run by hand); ff_hot not measured on this commit | yes at ss_hot; ff_hot open |
+| droop: wrong flags with a 60 mV step at the strobe (10 fF on each MATCH pin) | 0 | 0 at ss_hot (last flag 2.474 ns, run by hand); ff_hot not measured on this commit | yes at ss_hot; ff_hot open |
 | power, random keys at 200 MHz, tt | at most 1.5 mW | **2.439 mW**: transistors 1.405 (array 0.737, periphery 0.668) and logic 1.034 | **no** (pending) |
 | sa_sigma, 30 samples at tt | at most 12 mV | 6.56 mV (mean -6.9 mV, ML held by its own keeper) | yes |
 | mc_margin_match / mc_margin_miss, 10 samples at tt | at least 80 mV | 296.2 / 511.2 mV worst | yes |

@@ -65,6 +65,10 @@ system as analog inputs.
 | IBIAS | analog in | delay-line bias, 10 uA into the macro |
 | VPWR, VSS | supply | 1.08 to 1.32 V; 20 pF of MIM decoupling on chip |
 
+The flag delay and the droop figures in section 6 are for 10 fF on each MATCH pin, the load of
+the macro decks. Each MATCH pin is its amplifier's flag node, with no buffer between, so a heavier
+load delays the flags.
+
 Each reference is defined as an offset below the supply's set value. It must follow slow changes
 of the supply (drift) through its decoupling, but not a fast droop at the strobe.
 
