@@ -137,9 +137,13 @@ over the 75-minute target and without the two 200 MHz macro runs that stopped at
 point at ss_hot and ff_hot (about 70 minutes of one core each when they run). The run was red for
 those two runs alone: every other row was measured, and only the pending rows failed. The Makefile
 now runs the two configurations one after the other and doltag.toml on 12 slots, to lower the risk
-of that stop; that setting has not been timed whole. By the figures above, a whole run takes
-about 95 to 105 minutes; the macro family is most of it, at 145 to 178 time points a cycle in
-this run against about 115 in the landed design (the cause was not isolated).
+of that stop. Timed whole in a fresh clone of commit 91150f9 (the circuits and decks of b79998b,
+that Makefile), with an empty HOME, `.ci/run` passed in 6,699 s (111.7 minutes: tcam_row.toml
+87 s, then doltag.toml 6,603 s, of which the spec phase 6,040 s and the planted faults 563 s); every
+macro run, ff_hot's included, reached its end. That is over the 75-minute target and leaves no room
+under the 120-minute limit for a change that adds simulation; the macro family is most of it, at
+145 to 178 time points a cycle in the run of b79998b against about 115 in the landed design (the
+cause was not isolated). The tables above keep the figures of the run of b79998b.
 
 The cost of earlier runs is in doc/failures.md (simulation cost).
 
